@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/bietra.toml
+PYTHON ?= python3
+
+CELLS := bias mirror servo unit_array current_cells comparator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOGIC := rtl/bietra_logic.sv rtl/bus_latch.sv rtl/thermometer_decoder.sv rtl/trim_search.sv
+VVP := build/logic/bietra_logic.vvp
+VECTORS := build/bench/system_bus.txt
+
+.PHONY: all netlists logic vectors sim test check clean
+all: netlists logic vectors
+
+netlists: $(NETLISTS)
+
+logic: $(VVP)
+
+vectors: $(VECTORS)
+
+# xschem needs ~/.xschem, and 'undo_type memory' keeps parallel runs from clobbering each other
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+build/logic/bietra_logic.vvp: $(LOGIC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s bietra_logic -o $@ $(LOGIC)
+
+build/bench/system_bus.txt: benches/system_bus.py
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+# SIMULATION
+sim: all
+	signoff sim $(CONFIG) system --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ is run whole; the limits files are included by them.
+check: all test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

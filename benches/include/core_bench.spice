@@ -1,0 +1,56 @@
+* SUPPLY AND REFERENCE
+* The chip's reference is a PMOS mirror output with its own output resistance,
+* so the pin current differs from 8 uA; viref measures what really flows in.
+vdd VDD 0 {vdd}
+vrefsupply REFSUPPLY 0 {vdd}
+iref REFSUPPLY REFOUT 8u
+r_iref REFSUPPLY REFOUT 10Meg
+c_iref REFOUT 0 0.2p
+viref REFOUT IREF 0
+
+* CODE LINES
+* The decoded lines follow the swept code; each drives its line through 1 kOhm.
+vcode code 0 0
+b_t0 drive_t0 0 v = v(code) > 31.5 ? {vdd} : 0
+b_t1 drive_t1 0 v = v(code) > 63.5 ? {vdd} : 0
+b_t2 drive_t2 0 v = v(code) > 95.5 ? {vdd} : 0
+b_t3 drive_t3 0 v = v(code) > 127.5 ? {vdd} : 0
+b_t4 drive_t4 0 v = v(code) > 159.5 ? {vdd} : 0
+b_t5 drive_t5 0 v = v(code) > 191.5 ? {vdd} : 0
+b_t6 drive_t6 0 v = v(code) > 223.5 ? {vdd} : 0
+b_b16 drive_b16 0 v = {vdd} * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
+b_l3 drive_l3 0 v = {vdd} * (floor(v(code) / 8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
+b_l2 drive_l2 0 v = {vdd} * (floor(v(code) / 4 + 1e-3) - 2 * floor(v(code) / 8 + 1e-3))
+b_l1 drive_l1 0 v = {vdd} * (floor(v(code) / 2 + 1e-3) - 2 * floor(v(code) / 4 + 1e-3))
+b_l0 drive_l0 0 v = {vdd} * (floor(v(code) + 1e-3) - 2 * floor(v(code) / 2 + 1e-3))
+r_t0 drive_t0 T0 1k
+r_t1 drive_t1 T1 1k
+r_t2 drive_t2 T2 1k
+r_t3 drive_t3 T3 1k
+r_t4 drive_t4 T4 1k
+r_t5 drive_t5 T5 1k
+r_t6 drive_t6 T6 1k
+r_b16 drive_b16 B16 1k
+r_l3 drive_l3 L3 1k
+r_l2 drive_l2 L2 1k
+r_l1 drive_l1 L1 1k
+r_l0 drive_l0 L0 1k
+
+* TRIM AND NORMAL MODE
+.param trim = 32
+vtrim5 drive_trim5 0 {vdd * (floor(trim / 32) - 2 * floor(trim / 64))}
+vtrim4 drive_trim4 0 {vdd * (floor(trim / 16) - 2 * floor(trim / 32))}
+vtrim3 drive_trim3 0 {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+vtrim2 drive_trim2 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+vtrim1 drive_trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+vtrim0 drive_trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
+r_trim5 drive_trim5 TRIM5 1k
+r_trim4 drive_trim4 TRIM4 1k
+r_trim3 drive_trim3 TRIM3 1k
+r_trim2 drive_trim2 TRIM2 1k
+r_trim1 drive_trim1 TRIM1 1k
+r_trim0 drive_trim0 TRIM0 1k
+r_cal 0 CAL 1k
+r_crst 0 CRST 1k
+r_cstb 0 CSTB 1k
+c_cmpo CMPO 0 20f

@@ -1,0 +1,24 @@
+Bietra linearity with OUT held at both ends of its compliance range
+.include $ROOT/spice/bietra_core.spice
+.include $ROOT/benches/include/core_bench.spice
+
+* DUT
+xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CRST CSTB CMPO bietra_core
+
+* OUT HELD
+.param out_top = {vdd - 0.4}
+vout OUT 0 {out_top}
+
+.control
+set num_threads=1
+set wr_singlescale
+dc vcode 0 255 1
+wrdata linearity_top.dat i(vout)
+wrdata reference_top.dat i(viref)
+alter vout dc = 0
+dc vcode 0 255 1
+wrdata linearity_bottom.dat i(vout)
+wrdata reference_bottom.dat i(viref)
+.endc
+.end

@@ -1,0 +1,124 @@
+Bietra servo loops: loop gain at trim 0, 32 and 63
+* The core's wiring, with each servo's feedback inputs reached through 1 TH
+* inductors and driven through 1 TF capacitors. The inputs are gates, so the
+* break keeps the operating point and every load. VREF follows RD through
+* Rsh, so servo_ref is opened at both inputs and its loop returns as RD minus
+* VREF. One loop is opened at a time.
+.include $ROOT/benches/include/core_bench.spice
+
+.param ref_open = 0
+.param out_open = 0
+
+.subckt bietra_core_open VDD VSS IREF OUT
++ T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CRST CSTB CMPO
+xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL RD VREF NB VNB VNC VCM bias
+xmirror VDD VG RD S mirror
+xservo_ref VDD VSS SENSE_RD SENSE_VREF VG NB servo cc_width=12u
+xservo_out VDD VSS VREF SENSE_S VCAS NB servo
+xarray S X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 VSS unit_array
+xcells VDD VSS VCAS X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12
++ T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3 CAL OUT DUMP CMP current_cells
+xcomparator VDD VSS CMP VNB VNC VCM CAL CRST CSTB CMPO comparator
+
+* LOOP BREAKS
+l_rd RD SENSE_RD {1e12 * ref_open + 1e-12}
+c_rd DRIVE SENSE_RD {1e12 * ref_open + 1e-18}
+l_vref VREF SENSE_VREF {1e12 * ref_open + 1e-12}
+c_vref VSS SENSE_VREF {1e12 * ref_open + 1e-18}
+l_s S SENSE_S {1e12 * out_open + 1e-12}
+c_s DRIVE SENSE_S {1e12 * out_open + 1e-18}
+v_drive DRIVE 0 dc 0 ac 1
+.ends bietra_core_open
+
+* DUT
+xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CRST CSTB CMPO bietra_core_open
+
+* NEXT STAGE
+vout OUT load 0
+xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+c_load OUT 0 {cload}
+
+.control
+set num_threads=1
+let pm_ref_deg = 360
+let pm_out_deg = 360
+let ugf_ref_mhz = 1e6
+let ugf_out_mhz = 1e6
+let gain_ref_db = 1e6
+let gain_out_db = 1e6
+let missed = 0
+
+foreach trim 0 32 63
+  alterparam trim = $trim
+
+  * REFERENCE-DRAIN LOOP
+  alterparam ref_open = 1
+  alterparam out_open = 0
+  reset
+  ac dec 40 10 1g
+  let loop = -(v(xdut.rd) - v(xdut.vref)) / v(xdut.sense_rd)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  let ugf = -1
+  meas ac ugf when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = ugf
+  meas ac loop_dc find loop_db at = 10
+  let margin = 180 + phase
+  echo "trim $trim servo_ref: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+  if ugf < 0
+    let missed = missed + 1
+  end
+  if margin < pm_ref_deg
+    let pm_ref_deg = margin
+  end
+  if ugf / 1e6 < ugf_ref_mhz
+    let ugf_ref_mhz = ugf / 1e6
+  end
+  if loop_dc < gain_ref_db
+    let gain_ref_db = loop_dc
+  end
+
+  * SUMMING-NODE LOOP
+  alterparam ref_open = 0
+  alterparam out_open = 1
+  reset
+  ac dec 40 10 1g
+  let loop = -v(xdut.s) / v(xdut.sense_s)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  let ugf = -1
+  meas ac ugf when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = ugf
+  meas ac loop_dc find loop_db at = 10
+  let margin = 180 + phase
+  echo "trim $trim servo_out: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+  if ugf < 0
+    let missed = missed + 1
+  end
+  if margin < pm_out_deg
+    let pm_out_deg = margin
+  end
+  if ugf / 1e6 < ugf_out_mhz
+    let ugf_out_mhz = ugf / 1e6
+  end
+  if loop_dc < gain_out_db
+    let gain_out_db = loop_dc
+  end
+end
+
+* A crossing that was not found voids the margins.
+if missed > 0
+  let pm_ref_deg = 0
+  let pm_out_deg = 0
+end
+
+echo "pm_ref_deg = $&pm_ref_deg"
+echo "pm_out_deg = $&pm_out_deg"
+echo "ugf_ref_mhz = $&ugf_ref_mhz"
+echo "ugf_out_mhz = $&ugf_out_mhz"
+echo "gain_ref_db = $&gain_ref_db"
+echo "gain_out_db = $&gain_out_db"
+.endc
+.end
