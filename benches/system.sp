@@ -3,17 +3,19 @@ Bietra system: supply ramp, reset, trim search and codes across every carry
 .include $ROOT/spice/bietra.spice
 
 * SUPPLY AND REFERENCE
-* IREF arrives after the supply. The vector file releases RST_N at 22 us,
-* exactly the pin table's minimum settling time after IREF is valid.
+* The chip's reference is a PMOS mirror output on its own supply, and IREF
+* arrives after VDD. The vector file releases RST_N at 22 us, exactly the pin
+* table's minimum settling time after IREF is valid. The pin current differs
+* from 8 uA by the mirror's output resistance, so viref measures the
+* reference that the trim is judged against.
 .param t_supply = 10u
 .param t_iref = 12u
 .param t_settle = 10u
-* The pin current differs from 8 uA by the mirror's output resistance, so
-* viref measures the reference that the trim is judged against.
 vdd VDD 0 pwl(0 0 {t_supply} {vdd})
 vrefsupply REFSUPPLY 0 pwl(0 0 {t_supply} {vdd})
-iref REFSUPPLY REFOUT pwl(0 0 {t_supply} 0 {t_iref} 8u)
-r_iref REFSUPPLY REFOUT 10Meg
+iref REFGATE 0 pwl(0 0 {t_supply} 0 {t_iref} 8u)
+xref_diode REFGATE REFGATE REFSUPPLY REFSUPPLY sg13_lv_pmos w=4u l=4u ng=1 m=1
+xref_out REFOUT REFGATE REFSUPPLY REFSUPPLY sg13_lv_pmos w=4u l=4u ng=1 m=1
 c_iref REFOUT 0 0.2p
 viref REFOUT IREF 0
 

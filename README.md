@@ -36,21 +36,29 @@ A write with BUS_WE high and BUS_A equal to ID loads BUS_D as the code. A write 
 
 ## Results
 
-All figures are from the schematic, with the kit's models, estimated wire loads and nominal devices unless a row says samples. The tt column comes from `signoff sim signoff/bietra.toml BENCH --corner CORNER --samples 0` runs made while building the first cut; the other corners are filled in by the sign-off run in CI and are listed with their status in `signoff/pending`.
+All figures are schematic: the kit's models with estimated wire loads, nominal devices unless the row says samples (40 fixed-seed mismatch samples). They come from one `signoff run signoff/bietra.toml` of the first cut (91 minutes on 8 cores). That run still used an ideal 8 uA testbench reference with 10 MOhm in parallel; it lost one of the 160 mismatch runs (fast, sample 11) when the operating point ran away at the IREF pin, so the testbenches now take IREF from a PMOS mirror. After that change the linearity, system, stability (fast, 5 pF) and compliance benches were rerun at one corner each with `signoff sim` and moved by less than 0.01 LSB, 0.01 %, 0.2 deg and 1.2 uA.
 
-| Row | Limit | Figure at tt | Source |
-|---|---|---|---|
-| dnl (linearity) | 0.9 LSB | 0.003 LSB | schematic, linearity bench at tt |
-| inl (linearity) | 1.5 LSB | 0.038 LSB (nominal) | schematic, linearity bench at tt |
-| untrimmed error, t = 32 | reported | -0.18 % | schematic, system bench at tt |
-| trimmed_fs | +/-2 % | -0.18 % (trim 32) | schematic, system bench at tt |
-| search_cycles | 16 | 14 | schematic, system bench at tt |
-| compliance (at slow) | 0.5 LSB | 0.032 LSB, VCAS moves 1.2 mV | schematic, compliance bench at slow |
-| pm_servo_ref | 55 deg | 70.7 deg, 1.34 MHz | schematic, stability bench at tt, 0 pF |
-| pm_servo_out | 55 deg | 77.7 deg, 2.04 MHz | schematic, stability bench at tt, 0 pF |
-| supply_current | 500 uA | 123 uA | schematic, system bench at tt |
-| function_typical | 0 failures | 0 | schematic, system bench at tt |
-| comparator_offset (project) | 127 nA | -65 nA at slow_hot | schematic, comparator bench at slow_hot |
+| Row | Limit | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| dnl, nominal | 0.9 LSB | 0.003 | 0.004 | 0.010 | 0.010 |
+| dnl, worst of 40 samples | 0.5 LSB (stretch) | | 0.263 | 0.252 | |
+| monotonic with DNL of 0.9 LSB or less | 38 of 40 | | 40 | 40 | |
+| inl, worst of 40 samples | 1.5 LSB | 0.277 | 0.320 | 0.344 | 0.292 (39 runs) |
+| untrimmed error at t = 32, worst sample | reported | 11.3 % | 10.1 % | 10.5 % | 12.6 % |
+| trimmed_fs | +/-2 % | -0.18 % | -0.14 % | +0.06 % | -0.24 % |
+| search_cycles | 16 | 14 | 14 | 14 | 14 |
+| compliance | 0.5 LSB | | 0.032 | | |
+| pm_servo_ref, 0 and 5 pF | 55 deg | 70.7 | 58.7 | 76.6 | 73.3 |
+| pm_servo_out, 0 and 5 pF | 55 deg | 77.7 | 88.5 | 81.5 | 69.7 |
+| supply_current at code 255 | 500 uA | 123 | | | |
+| function_typical, function | 0 failures | 0 | 0 | 0 | 0 |
+| dnl_out_extremes (OUT at 0 V and VDD - 0.4 V) | 0.9 LSB | 0.028 | 0.024 | 0.040 | 0.028 |
+| inl_out_extremes (OUT at 0 V and VDD - 0.4 V) | 1.5 LSB | 0.81 | 0.60 | 1.15 | 0.89 |
+| comparator_offset, 10 mV latch offset | +/-127 nA | -71 | -83 | -65 | -79 |
+
+The last three rows are the project's own, added after the second review of the plan (see the design review). The servo loops cross at 1.34 MHz (servo_ref) and 2.04 MHz (servo_out) at tt and at 0.77 MHz (servo_ref) at fast. The DNL and INL of the nominal tt sweep:
+
+![DNL and INL at tt](doc/linearity_tt.png)
 
 ## Building and testing
 

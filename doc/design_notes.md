@@ -27,9 +27,11 @@ Each design failure that we met while building the first cut, with its cause and
 - **Doubled clock edges in d_cosim.** An adc_bridge with an unknown band between two thresholds passes 0 to x to 1, which Icarus counts as two rising edges, so the search ran twice as fast. The bridges have one threshold at VDD / 2.
 - **Two Icarus instances cannot share one ngspice.** The bus master of the system testbench was first a second d_cosim instance; libvvp refuses a second simulation. RST_N and the bus now come from a d_source vector file written by `benches/system_bus.py`.
 - **IREF pin current is not 8 uA.** The testbench reference has 10 MOhm of output resistance to VDD, so about 70 nA more flows into the pin. The first system run reported 0.69% of full-scale error that was really the bench's reference. Every bench now measures the pin current and judges full scale against it.
+- **Operating point lost at the IREF pin (fast, sample 11).** The first sign-off run modelled the chip's reference as an ideal 8 uA source with 10 MOhm in parallel. When gmin stepping, source stepping and the transient fallback all failed at one code, that source drove the pin far above VDD and the run gave no value. The testbenches now take IREF from a PMOS mirror on its own supply, which cannot pull the pin above it; the same sample then converged (DNL 0.14 LSB, INL 0.20 LSB).
 - **ngspice control language.** `>` inside `let` is output redirection (use `gt`, `ge`), and vectors made before an analysis vanish with its plot unless they are kept as scalars or elements.
 
 ## Open
 
 - **DC sweep run time.** The kit's PSP model (OSDI) has no voltage limiting, and the CMOS inverter chains that receive the logic lines make Newton fail after nearly every code step; each point then needs dynamic gmin stepping. A 256-code sweep takes about 4.5 minutes instead of the 20 s budgeted, which makes the 164 linearity runs of a sign-off run the longest part of CI. A transient sweep was tried and stops with "timestep too small" at the IREF node. With the inverter outputs driven ideally the same sweep converges in about 30 iterations a point, which locates the cause.
+- **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for; its phase margin at slow is 58.7 deg, the lowest of any loop.
 - **Clamp excursion** is 104 mV at tt and 108 mV at slow_hot for a 16 uA difference, against the 100 mV window, and the clamps carry only 12 uA at 100 mV at slow_hot.
