@@ -1,4 +1,7 @@
+# The kit's xschemrc reads PDK, which the caller's environment may set to another kit.
 PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/bietra.toml
 PYTHON ?= python3
@@ -7,7 +10,7 @@ CELLS := bias mirror servo unit_array current_cells comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC := rtl/bietra_logic.sv rtl/bus_latch.sv rtl/thermometer_decoder.sv rtl/trim_search.sv
 VVP := build/logic/bietra_logic.vvp
-VECTORS := build/bench/system_bus.txt
+VECTORS := build/bench/system_bus.txt build/bench/linearity_codes.spice
 
 .PHONY: all netlists logic vectors sim test check clean
 all: netlists logic vectors
@@ -30,6 +33,10 @@ build/logic/bietra_logic.vvp: $(LOGIC)
 	iverilog -g2012 -Wall -s bietra_logic -o $@ $(LOGIC)
 
 build/bench/system_bus.txt: benches/system_bus.py
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+build/bench/linearity_codes.spice: benches/linearity_codes.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 

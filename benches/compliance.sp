@@ -1,6 +1,7 @@
 Bietra compliance: full scale as OUT swings from 0 V to VDD - 0.4 V
 .include $ROOT/spice/bietra_core.spice
 .include $ROOT/benches/include/core_bench.spice
+.include $ROOT/benches/include/code_static.spice
 
 * DUT
 xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3

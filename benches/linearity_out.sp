@@ -1,6 +1,7 @@
 Bietra linearity with OUT held at both ends of its compliance range
 .include $ROOT/spice/bietra_core.spice
 .include $ROOT/benches/include/core_bench.spice
+.include $ROOT/benches/include/code_staircase.spice
 
 * DUT
 xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
@@ -13,11 +14,22 @@ vout OUT 0 {out_top}
 .control
 set num_threads=1
 set wr_singlescale
-dc vcode 0 255 1
+save i(vout) i(viref)
+
+* Staircase as in the linearity bench.
+option trtol=300
+tran 10u 2550u 0 10u
+linearize i(vout) i(viref)
+let code = time / 10u
+setscale code
 wrdata linearity_top.dat i(vout)
 wrdata reference_top.dat i(viref)
+
 alter vout dc = 0
-dc vcode 0 255 1
+tran 10u 2550u 0 10u
+linearize i(vout) i(viref)
+let code = time / 10u
+setscale code
 wrdata linearity_bottom.dat i(vout)
 wrdata reference_bottom.dat i(viref)
 .endc

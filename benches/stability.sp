@@ -5,6 +5,7 @@ Bietra servo loops: loop gain at trim 0, 32 and 63
 * Rsh, so servo_ref is opened at both inputs and its loop returns as RD minus
 * VREF. One loop is opened at a time.
 .include $ROOT/benches/include/core_bench.spice
+.include $ROOT/benches/include/code_static.spice
 
 .param ref_open = 0
 .param out_open = 0
