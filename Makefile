@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/bietra.toml
 PYTHON ?= python3
 
-CELLS := bias mirror servo unit_array current_cells comparator
+CELLS := bias mirror servo unit_array current_cells dump_follower comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC := rtl/bietra_logic.sv rtl/bus_latch.sv rtl/thermometer_decoder.sv rtl/trim_search.sv
 VVP := build/logic/bietra_logic.vvp

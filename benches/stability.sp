@@ -9,6 +9,7 @@ Bietra servo loops: loop gain at trim 0, 32 and 63
 
 .param ref_open = 0
 .param out_open = 0
+.param dump_open = 0
 
 .subckt bietra_core_open VDD VSS IREF OUT
 + T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
@@ -19,7 +20,8 @@ xservo_ref VDD VSS SENSE_RD SENSE_VREF VG NB servo cc_width=12u
 xservo_out VDD VSS VREF SENSE_S VCAS NB servo
 xarray S X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 VSS unit_array
 xcells VDD VSS VCAS X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12
-+ T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3 CAL OUT DUMP CMP current_cells
++ T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3 CAL OUT DUMP CMP SINK current_cells
+xfollower VDD VSS OUT SINK NB SENSE_SINK CAL dump_follower
 xcomparator VDD VSS CMP VNB VNC VCM CAL CRST CSTB CMPO comparator
 
 * LOOP BREAKS
@@ -29,6 +31,8 @@ l_vref VREF SENSE_VREF {1e12 * ref_open + 1e-12}
 c_vref VSS SENSE_VREF {1e12 * ref_open + 1e-18}
 l_s S SENSE_S {1e12 * out_open + 1e-12}
 c_s DRIVE SENSE_S {1e12 * out_open + 1e-18}
+l_sink DUMP SENSE_SINK {1e12 * dump_open + 1e-12}
+c_sink DRIVE SENSE_SINK {1e12 * dump_open + 1e-18}
 v_drive DRIVE 0 dc 0 ac 1
 .ends bietra_core_open
 
@@ -41,6 +45,13 @@ vout OUT load 0
 xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 c_load OUT 0 {cload}
 
+* OUT HELD AT THE TOP OF ITS RANGE
+* The dump follower works only while OUT is high, so its loop is also opened
+* with OUT held at VDD - 0.4 V.
+.param out_held = 0
+v_hold HOLD 0 {vdd - 0.4}
+r_hold OUT HOLD {1e12 - out_held * (1e12 - 1)}
+
 .control
 set num_threads=1
 let pm_ref_deg = 360
@@ -49,6 +60,9 @@ let ugf_ref_mhz = 1e6
 let ugf_out_mhz = 1e6
 let gain_ref_db = 1e6
 let gain_out_db = 1e6
+let pm_dump_deg = 360
+let ugf_dump_mhz = 1e6
+let gain_dump_db = 1e6
 let missed = 0
 
 foreach trim 0 32 63
@@ -109,10 +123,57 @@ foreach trim 0 32 63
   end
 end
 
+* DUMP FOLLOWER LOOP
+* Its gain moves with the dump current, so it is opened with every branch on
+* the dump bus and with every branch on OUT, OUT held high, and at full scale
+* into the next stage.
+alterparam trim = 32
+alterparam ref_open = 0
+alterparam out_open = 0
+alterparam dump_open = 1
+foreach case 0 1 2
+  if $case = 2
+    alterparam out_held = 0
+  else
+    alterparam out_held = 1
+  end
+  reset
+  if $case = 0
+    alter vcode dc = 0
+  else
+    alter vcode dc = 255
+  end
+  op
+  print v(out) v(xdut.sink) i(vout)
+  ac dec 40 10 1g
+  let loop = -v(xdut.dump) / v(xdut.sense_sink)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  let ugf = -1
+  meas ac ugf when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = ugf
+  meas ac loop_dc find loop_db at = 10
+  let margin = 180 + phase
+  echo "case $case dump_follower: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+  if ugf < 0
+    let missed = missed + 1
+  end
+  if margin < pm_dump_deg
+    let pm_dump_deg = margin
+  end
+  if ugf / 1e6 < ugf_dump_mhz
+    let ugf_dump_mhz = ugf / 1e6
+  end
+  if loop_dc < gain_dump_db
+    let gain_dump_db = loop_dc
+  end
+end
+
 * A crossing that was not found voids the margins.
 if missed > 0
   let pm_ref_deg = 0
   let pm_out_deg = 0
+  let pm_dump_deg = 0
 end
 
 echo "pm_ref_deg = $&pm_ref_deg"
@@ -121,5 +182,8 @@ echo "ugf_ref_mhz = $&ugf_ref_mhz"
 echo "ugf_out_mhz = $&ugf_out_mhz"
 echo "gain_ref_db = $&gain_ref_db"
 echo "gain_out_db = $&gain_out_db"
+echo "pm_dump_deg = $&pm_dump_deg"
+echo "ugf_dump_mhz = $&ugf_dump_mhz"
+echo "gain_dump_db = $&gain_dump_db"
 .endc
 .end

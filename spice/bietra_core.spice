@@ -15,7 +15,10 @@ xservo_out VDD VSS VREF S VCAS NB servo
 * ARRAY AND STEERING
 xarray S X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 VSS unit_array
 xcells VDD VSS VCAS X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12
-+ T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3 CAL OUT DUMP CMP current_cells
++ T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3 CAL OUT DUMP CMP SINK current_cells
+* The follower senses the dump bus itself, so the select switch drop stays out
+* of the match between the two sides of every steering pair.
+xfollower VDD VSS OUT SINK NB DUMP CAL dump_follower
 
 * CALIBRATION
 xcomparator VDD VSS CMP VNB VNC VCM CAL CRST CSTB CMPO comparator

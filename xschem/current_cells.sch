@@ -36,6 +36,7 @@ C {ipin.sym} -600 1160 0 0 {name=p30 lab=CAL}
 C {opin.sym} -600 1200 0 0 {name=p31 lab=OUT}
 C {iopin.sym} -600 1240 0 0 {name=p32 lab=DUMP}
 C {iopin.sym} -600 1280 0 0 {name=p33 lab=CMP}
+C {iopin.sym} -600 1320 0 0 {name=p34 lab=SINK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCAS_T0 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l34 lab=drain_T0}
 C {lab_pin.sym} -20 0 0 0 {name=l35 lab=VCAS}
@@ -48,12 +49,12 @@ C {lab_pin.sym} -170 200 0 0 {name=l39 lab=gate_out_T0}
 C {lab_pin.sym} -130 170 0 1 {name=l40 lab=drain_T0}
 C {lab_pin.sym} -130 200 0 1 {name=l41 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} -90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MSD_T0 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MSD_T0 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 230 0 1 {name=l42 lab=DUMP}
 C {lab_pin.sym} 130 200 0 0 {name=l43 lab=gate_dump_T0}
 C {lab_pin.sym} 170 170 0 1 {name=l44 lab=drain_T0}
 C {lab_pin.sym} 170 200 0 1 {name=l45 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 210 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 210 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 400 0 0 {name=MIP_T0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 430 0 1 {name=l46 lab=line_n_T0}
 C {lab_pin.sym} -170 400 0 0 {name=l47 lab=T0}
@@ -106,12 +107,12 @@ C {lab_pin.sym} 530 200 0 0 {name=l77 lab=gate_out_T1}
 C {lab_pin.sym} 570 170 0 1 {name=l78 lab=drain_T1}
 C {lab_pin.sym} 570 200 0 1 {name=l79 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 610 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MSD_T1 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MSD_T1 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 230 0 1 {name=l80 lab=DUMP}
 C {lab_pin.sym} 830 200 0 0 {name=l81 lab=gate_dump_T1}
 C {lab_pin.sym} 870 170 0 1 {name=l82 lab=drain_T1}
 C {lab_pin.sym} 870 200 0 1 {name=l83 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 910 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 910 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 400 0 0 {name=MIP_T1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 430 0 1 {name=l84 lab=line_n_T1}
 C {lab_pin.sym} 530 400 0 0 {name=l85 lab=T1}
@@ -164,12 +165,12 @@ C {lab_pin.sym} 1230 200 0 0 {name=l115 lab=gate_out_T2}
 C {lab_pin.sym} 1270 170 0 1 {name=l116 lab=drain_T2}
 C {lab_pin.sym} 1270 200 0 1 {name=l117 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 1310 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MSD_T2 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MSD_T2 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 230 0 1 {name=l118 lab=DUMP}
 C {lab_pin.sym} 1530 200 0 0 {name=l119 lab=gate_dump_T2}
 C {lab_pin.sym} 1570 170 0 1 {name=l120 lab=drain_T2}
 C {lab_pin.sym} 1570 200 0 1 {name=l121 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 1610 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 1610 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 400 0 0 {name=MIP_T2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 430 0 1 {name=l122 lab=line_n_T2}
 C {lab_pin.sym} 1230 400 0 0 {name=l123 lab=T2}
@@ -222,12 +223,12 @@ C {lab_pin.sym} 1930 200 0 0 {name=l153 lab=gate_out_T3}
 C {lab_pin.sym} 1970 170 0 1 {name=l154 lab=drain_T3}
 C {lab_pin.sym} 1970 200 0 1 {name=l155 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 2010 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 200 0 0 {name=MSD_T3 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 200 0 0 {name=MSD_T3 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 230 0 1 {name=l156 lab=DUMP}
 C {lab_pin.sym} 2230 200 0 0 {name=l157 lab=gate_dump_T3}
 C {lab_pin.sym} 2270 170 0 1 {name=l158 lab=drain_T3}
 C {lab_pin.sym} 2270 200 0 1 {name=l159 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 2310 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 2310 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 400 0 0 {name=MIP_T3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1970 430 0 1 {name=l160 lab=line_n_T3}
 C {lab_pin.sym} 1930 400 0 0 {name=l161 lab=T3}
@@ -280,12 +281,12 @@ C {lab_pin.sym} 2630 200 0 0 {name=l191 lab=gate_out_T4}
 C {lab_pin.sym} 2670 170 0 1 {name=l192 lab=drain_T4}
 C {lab_pin.sym} 2670 200 0 1 {name=l193 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 2710 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 200 0 0 {name=MSD_T4 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 200 0 0 {name=MSD_T4 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 230 0 1 {name=l194 lab=DUMP}
 C {lab_pin.sym} 2930 200 0 0 {name=l195 lab=gate_dump_T4}
 C {lab_pin.sym} 2970 170 0 1 {name=l196 lab=drain_T4}
 C {lab_pin.sym} 2970 200 0 1 {name=l197 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 3010 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 3010 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2650 400 0 0 {name=MIP_T4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2670 430 0 1 {name=l198 lab=line_n_T4}
 C {lab_pin.sym} 2630 400 0 0 {name=l199 lab=T4}
@@ -338,12 +339,12 @@ C {lab_pin.sym} 3330 200 0 0 {name=l229 lab=gate_out_T5}
 C {lab_pin.sym} 3370 170 0 1 {name=l230 lab=drain_T5}
 C {lab_pin.sym} 3370 200 0 1 {name=l231 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 3410 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 200 0 0 {name=MSD_T5 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 200 0 0 {name=MSD_T5 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3670 230 0 1 {name=l232 lab=DUMP}
 C {lab_pin.sym} 3630 200 0 0 {name=l233 lab=gate_dump_T5}
 C {lab_pin.sym} 3670 170 0 1 {name=l234 lab=drain_T5}
 C {lab_pin.sym} 3670 200 0 1 {name=l235 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 3710 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 3710 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3350 400 0 0 {name=MIP_T5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3370 430 0 1 {name=l236 lab=line_n_T5}
 C {lab_pin.sym} 3330 400 0 0 {name=l237 lab=T5}
@@ -396,12 +397,12 @@ C {lab_pin.sym} 4030 200 0 0 {name=l267 lab=gate_out_T6}
 C {lab_pin.sym} 4070 170 0 1 {name=l268 lab=drain_T6}
 C {lab_pin.sym} 4070 200 0 1 {name=l269 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 4110 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4350 200 0 0 {name=MSD_T6 l=0.3u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4350 200 0 0 {name=MSD_T6 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4370 230 0 1 {name=l270 lab=DUMP}
 C {lab_pin.sym} 4330 200 0 0 {name=l271 lab=gate_dump_T6}
 C {lab_pin.sym} 4370 170 0 1 {name=l272 lab=drain_T6}
 C {lab_pin.sym} 4370 200 0 1 {name=l273 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 4410 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 4410 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4050 400 0 0 {name=MIP_T6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4070 430 0 1 {name=l274 lab=line_n_T6}
 C {lab_pin.sym} 4030 400 0 0 {name=l275 lab=T6}
@@ -454,12 +455,12 @@ C {lab_pin.sym} 4730 200 0 0 {name=l305 lab=gate_out_B16}
 C {lab_pin.sym} 4770 170 0 1 {name=l306 lab=drain_B16}
 C {lab_pin.sym} 4770 200 0 1 {name=l307 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 4810 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5050 200 0 0 {name=MSD_B16 l=0.3u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5050 200 0 0 {name=MSD_B16 l=0.3u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5070 230 0 1 {name=l308 lab=DUMP}
 C {lab_pin.sym} 5030 200 0 0 {name=l309 lab=gate_dump_B16}
 C {lab_pin.sym} 5070 170 0 1 {name=l310 lab=drain_B16}
 C {lab_pin.sym} 5070 200 0 1 {name=l311 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 5110 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 5110 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4750 400 0 0 {name=MIP_B16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4770 430 0 1 {name=l312 lab=line_n_B16}
 C {lab_pin.sym} 4730 400 0 0 {name=l313 lab=B16}
@@ -512,12 +513,12 @@ C {lab_pin.sym} 5430 200 0 0 {name=l343 lab=gate_out_L3}
 C {lab_pin.sym} 5470 170 0 1 {name=l344 lab=drain_L3}
 C {lab_pin.sym} 5470 200 0 1 {name=l345 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 5510 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5750 200 0 0 {name=MSD_L3 l=0.3u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5750 200 0 0 {name=MSD_L3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5770 230 0 1 {name=l346 lab=DUMP}
 C {lab_pin.sym} 5730 200 0 0 {name=l347 lab=gate_dump_L3}
 C {lab_pin.sym} 5770 170 0 1 {name=l348 lab=drain_L3}
 C {lab_pin.sym} 5770 200 0 1 {name=l349 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 5810 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 5810 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5450 400 0 0 {name=MIP_L3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5470 430 0 1 {name=l350 lab=line_n_L3}
 C {lab_pin.sym} 5430 400 0 0 {name=l351 lab=L3}
@@ -570,12 +571,12 @@ C {lab_pin.sym} 6130 200 0 0 {name=l381 lab=gate_out_L2}
 C {lab_pin.sym} 6170 170 0 1 {name=l382 lab=drain_L2}
 C {lab_pin.sym} 6170 200 0 1 {name=l383 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 6210 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6450 200 0 0 {name=MSD_L2 l=0.3u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6450 200 0 0 {name=MSD_L2 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6470 230 0 1 {name=l384 lab=DUMP}
 C {lab_pin.sym} 6430 200 0 0 {name=l385 lab=gate_dump_L2}
 C {lab_pin.sym} 6470 170 0 1 {name=l386 lab=drain_L2}
 C {lab_pin.sym} 6470 200 0 1 {name=l387 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 6510 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 6510 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6150 400 0 0 {name=MIP_L2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6170 430 0 1 {name=l388 lab=line_n_L2}
 C {lab_pin.sym} 6130 400 0 0 {name=l389 lab=L2}
@@ -628,12 +629,12 @@ C {lab_pin.sym} 6830 200 0 0 {name=l419 lab=gate_out_L1}
 C {lab_pin.sym} 6870 170 0 1 {name=l420 lab=drain_L1}
 C {lab_pin.sym} 6870 200 0 1 {name=l421 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 6910 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7150 200 0 0 {name=MSD_L1 l=0.3u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7150 200 0 0 {name=MSD_L1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7170 230 0 1 {name=l422 lab=DUMP}
 C {lab_pin.sym} 7130 200 0 0 {name=l423 lab=gate_dump_L1}
 C {lab_pin.sym} 7170 170 0 1 {name=l424 lab=drain_L1}
 C {lab_pin.sym} 7170 200 0 1 {name=l425 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 7210 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 7210 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6850 400 0 0 {name=MIP_L1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6870 430 0 1 {name=l426 lab=line_n_L1}
 C {lab_pin.sym} 6830 400 0 0 {name=l427 lab=L1}
@@ -686,12 +687,12 @@ C {lab_pin.sym} 7530 200 0 0 {name=l457 lab=gate_out_L0}
 C {lab_pin.sym} 7570 170 0 1 {name=l458 lab=drain_L0}
 C {lab_pin.sym} 7570 200 0 1 {name=l459 lab=VDD}
 T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 7610 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7850 200 0 0 {name=MSD_L0 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7850 200 0 0 {name=MSD_L0 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7870 230 0 1 {name=l460 lab=DUMP}
 C {lab_pin.sym} 7830 200 0 0 {name=l461 lab=gate_dump_L0}
 C {lab_pin.sym} 7870 170 0 1 {name=l462 lab=drain_L0}
 C {lab_pin.sym} 7870 200 0 1 {name=l463 lab=VDD}
-T {1u per LSB, high VSG lifts the dump-side drain} 7910 180 0 0 0.2 0.2 {}
+T {as MSO, so both drops match with DUMP at OUT} 7910 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7550 400 0 0 {name=MIP_L0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7570 430 0 1 {name=l464 lab=line_n_L0}
 C {lab_pin.sym} 7530 400 0 0 {name=l465 lab=L0}
@@ -738,12 +739,12 @@ C {lab_pin.sym} 8380 0 0 0 {name=l491 lab=VCAS}
 C {lab_pin.sym} 8420 -30 0 1 {name=l492 lab=X12}
 C {lab_pin.sym} 8420 0 0 1 {name=l493 lab=VDD}
 T {1 LSB x 6u, L 1u, weak inversion, low DIBL} 8460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8400 200 0 0 {name=MSD_LT l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8420 230 0 1 {name=l494 lab=dump_load}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 200 0 0 {name=MSD_LT l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8420 230 0 1 {name=l494 lab=SINK}
 C {lab_pin.sym} 8380 200 0 0 {name=l495 lab=VSS}
 C {lab_pin.sym} 8420 170 0 1 {name=l496 lab=drain_LT}
 C {lab_pin.sym} 8420 200 0 1 {name=l497 lab=VDD}
-T {held on, matches the dump switches} 8460 180 0 0 0.2 0.2 {}
+T {held on, matches MSO_L0} 8460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MCIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l498 lab=cal_n}
 C {lab_pin.sym} -20 1100 0 0 {name=l499 lab=CAL}
@@ -761,19 +762,25 @@ C {lab_pin.sym} 320 1130 0 1 {name=l506 lab=cal_buf}
 C {lab_pin.sym} 280 1100 0 0 {name=l507 lab=cal_n}
 C {lab_pin.sym} 320 1070 0 1 {name=l508 lab=VDD}
 C {lab_pin.sym} 320 1100 0 1 {name=l509 lab=VDD}
-T {drives both 40u select gates} 360 1080 0 0 0.2 0.2 {}
+T {drives the three select gates} 360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MCBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l510 lab=cal_buf}
 C {lab_pin.sym} 280 1200 0 0 {name=l511 lab=cal_n}
 C {lab_pin.sym} 320 1230 0 1 {name=l512 lab=VSS}
 C {lab_pin.sym} 320 1200 0 1 {name=l513 lab=VSS}
-T {drives both 40u select gates} 360 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MSELL l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the three select gates} 360 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MSELLN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l514 lab=DUMP}
 C {lab_pin.sym} 580 1100 0 0 {name=l515 lab=cal_n}
-C {lab_pin.sym} 620 1130 0 1 {name=l516 lab=dump_load}
+C {lab_pin.sym} 620 1130 0 1 {name=l516 lab=SINK}
 C {lab_pin.sym} 620 1100 0 1 {name=l517 lab=VSS}
-T {wide, body effect at cold ss} 660 1080 0 0 0.2 0.2 {}
+T {passes SINK near its floor} 660 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=MSELLP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l556 lab=DUMP}
+C {lab_pin.sym} 580 1300 0 0 {name=l557 lab=cal_buf}
+C {lab_pin.sym} 620 1330 0 1 {name=l558 lab=SINK}
+C {lab_pin.sym} 620 1300 0 1 {name=l559 lab=VDD}
+T {passes SINK up to VDD - 0.4 V} 660 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MSELC l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 1 {name=l518 lab=DUMP}
 C {lab_pin.sym} 880 1100 0 0 {name=l519 lab=cal_buf}
@@ -784,12 +791,6 @@ C {capa.sym} -200 1100 0 0 {name=CWCAL m=1 value=20f}
 C {lab_pin.sym} -200 1070 0 0 {name=l522 lab=CAL}
 C {lab_pin.sym} -200 1130 0 0 {name=l523 lab=VSS}
 T {estimated wire load} -170 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MLOAD l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1070 0 1 {name=l524 lab=dump_load}
-C {lab_pin.sym} 1180 1100 0 0 {name=l525 lab=dump_load}
-C {lab_pin.sym} 1220 1130 0 1 {name=l526 lab=VSS}
-C {lab_pin.sym} 1220 1100 0 1 {name=l527 lab=VSS}
-T {0.14 to 0.35 V from 0.5 to 64 uA at tt} 1260 1080 0 0 0.2 0.2 {}
 C {capa.sym} 2800 1100 0 0 {name=CWVCAS m=1 value=0.3p}
 C {lab_pin.sym} 2800 1070 0 0 {name=l550 lab=VCAS}
 C {lab_pin.sym} 2800 1130 0 0 {name=l551 lab=VSS}
@@ -802,5 +803,5 @@ C {capa.sym} 3200 1100 0 0 {name=CWDUMP m=1 value=0.2p}
 C {lab_pin.sym} 3200 1070 0 0 {name=l554 lab=DUMP}
 C {lab_pin.sym} 3200 1130 0 0 {name=l555 lab=VSS}
 T {estimated wire load} 3230 1090 0 0 0.2 0.2 {}
-T {Dump-side switches are a quarter of the OUT-side width. Their higher VSG holds every dump-side cascode drain} 1900 850 0 0 0.2 0.2 {}
-T {near the middle of the OUT range, so OUT at either end of its compliance moves mid-scale codes less.} 1900 880 0 0 0.2 0.2 {}
+T {Dump-side switches match the OUT-side ones and the dump follower holds SINK at the potential of OUT, so every cascode} 1900 850 0 0 0.2 0.2 {}
+T {sees the same drain voltage whichever way it is steered.} 1900 880 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 100 0 100 380 {}
-L 4 100 380 -100 380 {}
-L 4 -100 380 -100 0 {}
+L 4 100 0 100 400 {}
+L 4 100 400 -100 400 {}
+L 4 -100 400 -100 0 {}
 B 5 117.5 17.5 122.5 22.5 {name=VDD dir=inout}
 L 7 100 20 120 20 {}
 T {VDD} 95 14 0 1 0.12 0.12 {}
@@ -107,5 +107,8 @@ T {DUMP} 95 334 0 1 0.12 0.12 {}
 B 5 117.5 357.5 122.5 362.5 {name=CMP dir=inout}
 L 7 100 360 120 360 {}
 T {CMP} 95 354 0 1 0.12 0.12 {}
-T {@symname} -90 385 0 0 0.2 0.2 {}
+B 5 117.5 377.5 122.5 382.5 {name=SINK dir=inout}
+L 7 100 380 120 380 {}
+T {SINK} 95 374 0 1 0.12 0.12 {}
+T {@symname} -90 405 0 0 0.2 0.2 {}
 T {@name} -90 -25 0 0 0.2 0.2 {}
