@@ -65,61 +65,66 @@ let ugf_dump_mhz = 1e6
 let gain_dump_db = 1e6
 let missed = 0
 
-foreach trim 0 32 63
-  alterparam trim = $trim
+* Every branch on the dump bus, then every branch on OUT with its load.
+foreach code 0 255
+  foreach trim 0 32 63
+    alterparam trim = $trim
 
-  * REFERENCE-DRAIN LOOP
-  alterparam ref_open = 1
-  alterparam out_open = 0
-  reset
-  ac dec 40 10 1g
-  let loop = -(v(xdut.rd) - v(xdut.vref)) / v(xdut.sense_rd)
-  let loop_db = db(loop)
-  let loop_phase = cph(loop) * 180 / pi
-  let ugf = -1
-  meas ac ugf when loop_db = 0 fall = 1
-  meas ac phase find loop_phase at = ugf
-  meas ac loop_dc find loop_db at = 10
-  let margin = 180 + phase
-  echo "trim $trim servo_ref: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
-  if ugf < 0
-    let missed = missed + 1
-  end
-  if margin < pm_ref_deg
-    let pm_ref_deg = margin
-  end
-  if ugf / 1e6 < ugf_ref_mhz
-    let ugf_ref_mhz = ugf / 1e6
-  end
-  if loop_dc < gain_ref_db
-    let gain_ref_db = loop_dc
-  end
+    * REFERENCE-DRAIN LOOP
+    alterparam ref_open = 1
+    alterparam out_open = 0
+    reset
+    alter vcode dc = $code
+    ac dec 40 10 1g
+    let loop = -(v(xdut.rd) - v(xdut.vref)) / v(xdut.sense_rd)
+    let loop_db = db(loop)
+    let loop_phase = cph(loop) * 180 / pi
+    let ugf = -1
+    meas ac ugf when loop_db = 0 fall = 1
+    meas ac phase find loop_phase at = ugf
+    meas ac loop_dc find loop_db at = 10
+    let margin = 180 + phase
+    echo "code $code trim $trim servo_ref: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+    if ugf < 0
+      let missed = missed + 1
+    end
+    if margin < pm_ref_deg
+      let pm_ref_deg = margin
+    end
+    if ugf / 1e6 < ugf_ref_mhz
+      let ugf_ref_mhz = ugf / 1e6
+    end
+    if loop_dc < gain_ref_db
+      let gain_ref_db = loop_dc
+    end
 
-  * SUMMING-NODE LOOP
-  alterparam ref_open = 0
-  alterparam out_open = 1
-  reset
-  ac dec 40 10 1g
-  let loop = -v(xdut.s) / v(xdut.sense_s)
-  let loop_db = db(loop)
-  let loop_phase = cph(loop) * 180 / pi
-  let ugf = -1
-  meas ac ugf when loop_db = 0 fall = 1
-  meas ac phase find loop_phase at = ugf
-  meas ac loop_dc find loop_db at = 10
-  let margin = 180 + phase
-  echo "trim $trim servo_out: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
-  if ugf < 0
-    let missed = missed + 1
-  end
-  if margin < pm_out_deg
-    let pm_out_deg = margin
-  end
-  if ugf / 1e6 < ugf_out_mhz
-    let ugf_out_mhz = ugf / 1e6
-  end
-  if loop_dc < gain_out_db
-    let gain_out_db = loop_dc
+    * SUMMING-NODE LOOP
+    alterparam ref_open = 0
+    alterparam out_open = 1
+    reset
+    alter vcode dc = $code
+    ac dec 40 10 1g
+    let loop = -v(xdut.s) / v(xdut.sense_s)
+    let loop_db = db(loop)
+    let loop_phase = cph(loop) * 180 / pi
+    let ugf = -1
+    meas ac ugf when loop_db = 0 fall = 1
+    meas ac phase find loop_phase at = ugf
+    meas ac loop_dc find loop_db at = 10
+    let margin = 180 + phase
+    echo "code $code trim $trim servo_out: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+    if ugf < 0
+      let missed = missed + 1
+    end
+    if margin < pm_out_deg
+      let pm_out_deg = margin
+    end
+    if ugf / 1e6 < ugf_out_mhz
+      let ugf_out_mhz = ugf / 1e6
+    end
+    if loop_dc < gain_out_db
+      let gain_out_db = loop_dc
+    end
   end
 end
 

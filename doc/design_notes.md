@@ -2,6 +2,19 @@
 
 Each design failure that we met while building the first cut, with its cause and the fix. Figures name the bench and corner that showed them; all are schematic.
 
+## Linearity sweep
+
+- **Every code step of the DC sweep fell back to gmin stepping.** One 256-code DC sweep of the core took 3 min 55 s of one core at tt, about 700 Newton iterations a code. We reduced the deck step by step. The current cells alone, with S and VCAS held by sources, still failed at every step, and so did a single L0 step with the steering gates driven ideally. One branch alone converged, and so did the whole array with DUMP held by a source. A 0.6 V gate step converged in 21 iterations where the full 1.2 V step failed. The cause is the kit's MOS model, which has no voltage limiting: linearised at the old state, the switch that turns off predicts far more current change than it carries, so its source node overshoots above VDD, the cascode conducts backwards, and the error spreads over the dump bus to all 13 branches. Make-before-break drivers (cross-coupled NOR pairs) did not help, because in DC there is no order of events. The fix is in the bench. The lines step through the codes as a transient staircase with 1 ns edges every 10 us, and each code is read 5 us after its edge, where the steps have grown to microseconds and the solution is the DC one. The edges carry no measurement, so the bench sets trtol to 300. The staircase took 34 s at tt (signoff sim, one core) and agreed with the DC sweep within 0.002 LSB at every code.
+- **A staircase from dac_bridge outputs stopped with "timestep too small".** XSPICE bridges set no breakpoint at the start of an edge, so a step of microseconds jumped over a whole 1 ns edge. The lines are PWL sources written by `benches/linearity_codes.py`, whose corners are breakpoints.
+- **The OUT = 0 V sweep lost its operating point at ff, 1.08 V, 85 C.** It stopped at code 152 with the DC sweep. The staircase converged there at every code (linearity_out, 75 s for both sweeps).
+
+## Dump follower
+
+- **Mid-scale INL of 1.42 LSB with OUT at VDD - 0.4 V (ff, wcs passives, 1.32 V, 85 C).** The OUT-side cascodes keep 0.4 V - (VDD - VREF) - V_R of VDS, 0.106 V or 3.4 UT at that crossing, so they need about 1.5 mV more VSG than the dump-side ones, whose drains sat near 0.4 V. Every OUT-side branch lost 2%. The dump follower now holds the dump bus at V(OUT) and the dump-side switches are as wide as the OUT-side ones, so both sides of every pair see one drain voltage. The INL at the top of the OUT range fell to 0.16 LSB at that crossing and 0.05 LSB at slow_hot (from 1.04).
+- **Sensing SINK left the select switch drop in the match.** At slow_hot, code 0, the transmission gate between DUMP and SINK dropped 17 mV at 64 uA, which gave 0.35 LSB at OUT = VDD - 0.4 V. The follower senses the dump bus through its own SENSE port, and the INL fell to 0.05 LSB.
+- **Open follower loop in calibration.** With the dump bus on CMP, the loop is open. Should OUT sit above VCM at that time, the OTA would turn MF off and SINK would rise until the terminator's cascode left saturation, which moves the ladder's division in the one measurement that the trim rests on. A CAL-driven switch now holds the OTA output at VSS, so SINK rests at one VSG of MF (0.41 V at slow) and the terminator keeps its 0.249 uA.
+- **A floor on the dump side at OUT = 0 V.** SINK cannot go below one VSG of MF (0.3 to 0.55 V with the dump current), so with OUT at 0 V the dump-side cascodes have less VDS than the OUT-side ones. That leaves 0.21 LSB of INL at slow, against 0.05 at slow_hot and 0.02 at tt.
+
 ## Servo and mirror
 
 - **Servo_ref loop gain read about +3.5 dB, flat.** The first loop-gain bench opened servo_ref at INP only. VREF is a high-impedance rppd drop and follows RD through Rsh, so the INN path closed a second, positive loop. The stability benches now open both inputs, hold INN's gate at AC ground and take the loop as -(v(RD) - v(VREF)) / v(INP).
@@ -30,8 +43,11 @@ Each design failure that we met while building the first cut, with its cause and
 - **Operating point lost at the IREF pin (fast, sample 11).** The first sign-off run modelled the chip's reference as an ideal 8 uA source with 10 MOhm in parallel. When gmin stepping, source stepping and the transient fallback all failed at one code, that source drove the pin far above VDD and the run gave no value. The testbenches now take IREF from a PMOS mirror on its own supply, which cannot pull the pin above it; the same sample then converged (DNL 0.14 LSB, INL 0.20 LSB).
 - **ngspice control language.** `>` inside `let` is output redirection (use `gt`, `ge`), and vectors made before an analysis vanish with its plot unless they are kept as scalars or elements.
 
+## Stability
+
+- **The margins did not move with OUT's capacitance.** The first stability bench opened the servo loops at code 0 only, where every OUT-side switch is off and OUT is not connected to the core at all, so 0, 5 pF and 1 nF gave identical margins. The bench now opens each loop at code 0 and at code 255. At code 255 with the next-stage load, 5 pF moved servo_out's margin by 0.08 deg and servo_ref's by 0.02 deg at tt (signoff sim stability --corner tt). Neither loop passes through OUT: the cascodes, regulated by servo_out, isolate S from their drains, and OUT reaches VCAS only through the cascodes' drain-gate capacitance. The dump follower senses OUT at a gate, and the path from SINK back to OUT runs through the cascodes' output conductance, far below unity.
+
 ## Open
 
-- **DC sweep run time.** The kit's PSP model (OSDI) has no voltage limiting, and the CMOS inverter chains that receive the logic lines make Newton fail after nearly every code step; each point then needs dynamic gmin stepping. A 256-code sweep takes about 4.5 minutes instead of the 20 s budgeted, which makes the 164 linearity runs of a sign-off run the longest part of CI. A transient sweep was tried and stops with "timestep too small" at the IREF node. With the inverter outputs driven ideally the same sweep converges in about 30 iterations a point, which locates the cause.
 - **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for; its phase margin at slow is 58.7 deg, the lowest of any loop.
 - **Clamp excursion** is 104 mV at tt and 108 mV at slow_hot for a 16 uA difference, against the 100 mV window, and the clamps carry only 12 uA at 100 mV at slow_hot.
