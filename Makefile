@@ -56,3 +56,4 @@ check: all test
 
 clean:
 	rm -rf build
+include layout/layout.mk

@@ -76,7 +76,8 @@ set num_threads=1
 save v(CLK) v(RST_N) v(DONE) v(WINDOW) i(vout) i(vdd) i(viref) v(xdut.cstb)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 + v(xdut.xcore.vcas) v(xdut.xcore.cmp) v(xdut.xcore.vcm)
-* Steps of up to 50 ns where nothing switches; every edge is a breakpoint.
+* Steps of up to 50 ns where nothing switches. At tt this gave the figures of
+* a 2 ns limit within 0.002 LSB in a third of the time.
 tran 2n 128u 0 50n
 
 let failures = 0
