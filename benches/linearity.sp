@@ -11,6 +11,9 @@ xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
 vout OUT load 0
 xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
+* KLU takes a third off each sweep against Sparse 1.3, with the same figures.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -18,8 +21,9 @@ save i(vout) i(viref)
 
 * The transient only carries the operating point from one code to the next.
 * A code is read 5 us after its edge, where the steps have grown to microseconds
-* and the solution is the DC one, so the edges need no truncation accuracy.
-option trtol=300
+* and the solution is the DC one, so the edges need no truncation accuracy
+* (trtol and chgtol loosened).
+option trtol=300 chgtol=1e-12
 tran 10u 2550u 0 10u
 linearize i(vout) i(viref)
 let code = time / 10u

@@ -91,13 +91,14 @@ simulation that shows each, and all three held for the plan.
        plain steering switches, while the nominal load and code 255 showed
        nothing.
      - risks inl
-     - Cascodes widened to 6 um per LSB at L = 1 um (less DIBL). The
-       dump-side steering switches are a quarter of the OUT-side width, so
-       their VSG holds every dump-side drain near the middle of the OUT
-       range. Block bench result: 0.56 to 1.06 LSB at OUT = VDD - 0.4 V over
-       the four corners, 0.1 LSB or less at OUT = 0 V.
+     - First cut: cascodes widened to 6 um per LSB and dump-side
+       switches narrowed, which left 1.04 LSB at slow_hot and 1.42 LSB at
+       ff with wcs passives, 1.32 V, 85 C. Now a dump follower holds the
+       dump bus at V(OUT) and both switches of a pair are equal, so both
+       sides see one drain voltage (0.05 and 0.17 LSB there).
      - linearity_out bench, OUT held at 0 V and at VDD - 0.4 V at every
-       corner (project rows dnl_out_extremes, inl_out_extremes)
+       corner (project rows dnl_out_extremes, inl_out_extremes and
+       inl_out_nominal at 0.75 LSB); crossings in the crossings record
    * - 8
      - A plain biased clamp changes by at most exp(0.1 V / UT) across its
        window, so one that carries 12.8 uA at the edge leaks about 0.5 uA
@@ -119,3 +120,123 @@ simulation that shows each, and all three held for the plan.
      - system bench releases RST_N exactly 10 us after IREF is valid and
        counts a trim at 0 or 63 as a failure (rows function,
        function_typical, trimmed_fs)
+
+Review of the dump follower
+---------------------------
+
+The dump follower changed the architecture, so the changed plan went to one
+reviewer who had no part in it and read only the specification and that
+plan. The reviewer worked by hand calculation and by single-device
+simulations on the kit, with sizes of its own where the plan gave none. We
+then ran each case on the built circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - With OUT at 0 V the dump side cannot follow below one VSG of the
+       PMOS sink device (0.46 to 0.55 V at slow), so the dump-side
+       cascodes have less VDS than the OUT-side ones. Estimated at
+       1.03 LSB of INL at slow.
+     - risks inl_out_nominal
+     - Held, smaller than estimated: 0.21 LSB at slow, 0.20 LSB at
+       ss_bcs_cold, with our 6 um per LSB cascodes at L = 1 um. No change.
+     - linearity_out at every corner (row inl_out_nominal); the dump
+       follower bench prints the floor at every corner and crossing
+   * - 11
+     - The select transmission gate sat outside the loop. At slow_hot,
+       code 0, it dropped 17 mV at 64 uA, which gave 0.35 LSB at
+       OUT = VDD - 0.4 V.
+     - risks inl_out_nominal
+     - Held. The follower senses the dump bus through its own SENSE
+       port, which brought slow_hot to 0.05 LSB. Sensing the bus opens
+       the loop in calibration, so a CAL-driven switch holds the OTA
+       output at VSS and SINK at its floor, and the terminator keeps its
+       current whatever OUT does.
+     - linearity_out at slow_hot; an operating point in calibration at
+       slow gave 0.249 uA in the terminator, equal to L0
+   * - 12
+     - At code 0 with the next-stage load OUT is near 0 V, the follower is
+       saturated and a loop gain there says nothing.
+     - bench gap
+     - Held. The loop is opened with OUT held at VDD - 0.4 V through
+       1 Ohm at codes 0 and 255, and at code 255 into the next stage.
+     - stability bench at every corner (project row pm_dump_follower)
+   * - 13
+     - When CAL falls at code 0, or on a step from 255 to 0, the sink
+       current jumps from 4 to 68 uA and SINK rises by up to 135 mV until
+       the OTA slews, so the dump-side cascodes briefly leave saturation.
+     - settling only
+     - No change. The OTA slews at 0.9 V/us. The system bench reads every
+       carry code 2 us after it reaches the lines.
+     - system bench at every corner and crossing (rows function,
+       function_typical)
+   * - 14
+     - Below the tracking range the dump-side voltage depends on the dump
+       current, which a model of weights, trim gain and output
+       conductance alone would miss.
+     - risks model_agreement
+     - Not built yet: the model must take the dump-side voltage, the
+       larger of OUT and the floor at that dump current, from the dump
+       follower bench.
+     - model bench (pending)
+   * - 15
+     - A 3 mV (1 sigma) follower offset does not fit a 5 mV window; at
+       ff with wcs passives, OUT at VDD - 0.4 V, 9 mV gives about
+       0.46 LSB.
+     - minor
+     - The window is a 3 sigma figure. The systematic error is -8.4 to
+       +4.1 mV over the corners and crossings.
+     - dump follower bench; linearity_out over 40 mismatch samples at slow
+   * - 16
+     - The plan gave the follower no PMOS bias port.
+     - wrong for the circuit
+     - The cell makes its own PMOS bias from one NB unit.
+     - dump follower bench (supply current 15 to 19 uA)
+
+Review of the first cut's sign-off
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - A 256-code DC sweep took 4 to 6 minutes of one core and needed
+       gmin stepping after every code, so the sign-off took 91 of CI's
+       120 minutes.
+     - CI time
+     - The sweep is a transient staircase, 34 s at tt, within 0.002 LSB
+       of the DC sweep at every code.
+     - CI run time in the README; design notes
+   * - 18
+     - linearity_out lost its operating point at code 152 at ff, 1.08 V,
+       85 C, so the run was void.
+     - run void
+     - Same staircase; it converges at every code, corner and crossing.
+     - crossings record, linearity_out at ff_low_hot
+   * - 19
+     - The trim removes mismatch, yet trimmed full scale was judged with
+       nominal devices only.
+     - binding row judged too weakly
+     - A trim-search command bench runs the six-bit search in
+       calibration mode for every mismatch sample.
+     - row trimmed_fs_mismatch, 40 samples at slow and fast
+   * - 20
+     - The INL at the top of the OUT range had 1.15 LSB at slow_hot before
+       mismatch, so the samples could pass 1.5 LSB.
+     - risks inl
+     - Dump follower (case 11).
+     - linearity_out over 40 mismatch samples at slow (recorded run in
+       the README)
