@@ -12,7 +12,7 @@ LOGIC := rtl/bietra_logic.sv rtl/bus_latch.sv rtl/thermometer_decoder.sv rtl/tri
 VVP := build/logic/bietra_logic.vvp
 VECTORS := build/bench/system_bus.txt build/bench/linearity_codes.spice
 
-.PHONY: all netlists logic vectors sim test check clean
+.PHONY: all netlists logic vectors sim blocks crossings test check clean
 all: netlists logic vectors
 
 netlists: $(NETLISTS)
@@ -43,6 +43,19 @@ build/bench/linearity_codes.spice: benches/linearity_codes.py
 # SIMULATION
 sim: all
 	signoff sim $(CONFIG) system --corner tt
+
+# RECORDS OUTSIDE CI
+# Figures are recorded in doc/crossings.md.
+RECORDS := benches/crossings.toml
+CROSSINGS := ff_low_hot,ff_low_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs
+
+blocks: all
+	signoff sim $(RECORDS) bias_check servo_loop dump_follower unit_array \
+	  --corner tt,slow,slow_hot,fast,$(CROSSINGS) --samples 0 --out build/sim/blocks
+
+crossings: all
+	signoff sim $(RECORDS) linearity linearity_out stability comparator system \
+	  --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,7 @@ The corners that CI runs are tt, slow, slow_hot and fast. Before we count them a
 
 ## Core benches
 
-Command (wall time 20 min on 4 of 8 shared cores, 73 CPU minutes):
+Command (`make crossings` runs the same; wall time 20 min on 4 of 8 shared cores, 73 CPU minutes):
 
     signoff sim benches/crossings.toml linearity linearity_out stability comparator system \
       --corner ff_low_hot,ff_low_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs \
@@ -44,7 +44,7 @@ Verdict: every row of the specification and every project row is met at every cr
 
 ## Block benches
 
-Command (wall time 1.2 min on 4 cores), which also ran the four CI corners:
+Command (`make blocks` runs the same; wall time 1.2 min on 4 cores), which also ran the four CI corners:
 
     signoff sim benches/crossings.toml bias_check servo_loop dump_follower unit_array \
       --corner tt,slow,slow_hot,fast,ff_low_hot,ff_low_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs \
