@@ -217,8 +217,9 @@ Review of the first cut's sign-off
        gmin stepping after every code, so the sign-off took 91 of CI's
        120 minutes.
      - CI time
-     - The sweep is a transient staircase, 34 s at tt, within 0.002 LSB
-       of the DC sweep at every code.
+     - The sweep is a transient staircase, 28 s of one core at tt and
+       39 s at slow_hot, within 0.002 LSB of the DC sweep at every code.
+       CI took 20 min 30 s on 8 cores.
      - CI run time in the README; design notes
    * - 18
      - linearity_out lost its operating point at code 152 at ff, 1.08 V,

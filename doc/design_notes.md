@@ -4,7 +4,7 @@ Each design failure that we met while building the first cut, with its cause and
 
 ## Linearity sweep
 
-- **Every code step of the DC sweep fell back to gmin stepping.** One 256-code DC sweep of the core took 3 min 55 s of one core at tt, about 700 Newton iterations a code. We reduced the deck step by step. The current cells alone, with S and VCAS held by sources, still failed at every step, and so did a single L0 step with the steering gates driven ideally. One branch alone converged, and so did the whole array with DUMP held by a source. A 0.6 V gate step converged in 21 iterations where the full 1.2 V step failed. The cause is the kit's MOS model, which has no voltage limiting: linearised at the old state, the switch that turns off predicts far more current change than it carries, so its source node overshoots above VDD, the cascode conducts backwards, and the error spreads over the dump bus to all 13 branches. Make-before-break drivers (cross-coupled NOR pairs) did not help, because in DC there is no order of events. The fix is in the bench. The lines step through the codes as a transient staircase with 1 ns edges every 10 us, and each code is read 5 us after its edge, where the steps have grown to microseconds and the solution is the DC one. The edges carry no measurement, so the bench loosens trtol to 300 and chgtol to 1e-12. The staircase took 34 s at tt (signoff sim, one core) and agreed with the DC sweep within 0.002 LSB at every code.
+- **Every code step of the DC sweep fell back to gmin stepping.** One 256-code DC sweep of the core took 3 min 55 s of one core at tt, about 700 Newton iterations a code. We reduced the deck step by step. The current cells alone, with S and VCAS held by sources, still failed at every step, and so did a single L0 step with the steering gates driven ideally. One branch alone converged, and so did the whole array with DUMP held by a source. A 0.6 V gate step converged in 21 iterations where the full 1.2 V step failed. The cause is the kit's MOS model, which has no voltage limiting: linearised at the old state, the switch that turns off predicts far more current change than it carries, so its source node overshoots above VDD, the cascode conducts backwards, and the error spreads over the dump bus to all 13 branches. Make-before-break drivers (cross-coupled NOR pairs) did not help, because in DC there is no order of events. The fix is in the bench. The lines step through the codes as a transient staircase with 1 ns edges every 10 us, and each code is read 5 us after its edge, where the steps have grown to microseconds and the solution is the DC one. The edges carry no measurement, so the bench loosens trtol to 300 and chgtol to 1e-12. The staircase took 34 s at tt (signoff sim, one core) and agreed with the DC sweep within 0.002 LSB at every code. KLU in place of Sparse 1.3 then brought it to 28 s with the extracted array, with the same figures.
 - **A staircase from dac_bridge outputs stopped with "timestep too small".** XSPICE bridges set no breakpoint at the start of an edge, so a step of microseconds jumped over a whole 1 ns edge. The lines are PWL sources written by `benches/linearity_codes.py`, whose corners are breakpoints.
 - **The OUT = 0 V sweep lost its operating point at ff, 1.08 V, 85 C.** It stopped at code 152 with the DC sweep. The staircase converged there at every code (linearity_out, 75 s for both sweeps).
 
@@ -47,7 +47,13 @@ Each design failure that we met while building the first cut, with its cause and
 
 - **The margins did not move with OUT's capacitance.** The first stability bench opened the servo loops at code 0 only, where every OUT-side switch is off and OUT is not connected to the core at all, so 0, 5 pF and 1 nF gave identical margins. The bench now opens each loop at code 0 and at code 255. At code 255 with the next-stage load, 5 pF moved servo_out's margin by 0.08 deg and servo_ref's by 0.02 deg at tt (signoff sim stability --corner tt). Neither loop passes through OUT: the cascodes, regulated by servo_out, isolate S from their drains, and OUT reaches VCAS only through the cascodes' drain-gate capacitance. The dump follower senses OUT at a gate, and the path from SINK back to OUT runs through the cascodes' output conductance, far below unity.
 
+## Unit array layout
+
+- **The array's row was judged on the schematic.** Its first bench ran the array through current_cells, which has no layout, so signoff held the row to the schematic. The bench now carries its own cascodes of current_cells' sizes.
+- **A nominal weight error of 6e-9 LSB.** With identical units and proportional cascodes the division is exact, so a nominal row judges nothing. The row runs over 40 fixed-seed samples at tt, slow and fast.
+- **The trim search slowed down with the extracted array.** Its 62 dummy units and 573 capacitors raised a slow sample from 18 to 24 s. KLU brought it to 14 s with the same decisions.
+
 ## Open
 
-- **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for; its phase margin at slow is 58.7 deg, the lowest of any loop.
+- **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for, and 0.51 MHz at the crossing of ss transistors with bcs passives at 85 C, where VG sits at 0.22 V and the output sink leaves saturation. The trim still settles there (crossings record). Its phase margin at slow is 59.3 deg, the lowest of any loop.
 - **Clamp excursion** is 104 mV at tt and 108 mV at slow_hot for a 16 uA difference, against the 100 mV window, and the clamps carry only 12 uA at 100 mV at slow_hot.
