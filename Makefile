@@ -12,12 +12,15 @@ LOGIC := rtl/bietra_logic.sv rtl/bus_latch.sv rtl/thermometer_decoder.sv rtl/tri
 VVP := build/logic/bietra_logic.vvp
 VECTORS := build/bench/system_bus.txt build/bench/linearity_codes.spice
 
-.PHONY: all netlists logic vectors sim blocks crossings test check clean
+.PHONY: all netlists logic logic_bench vectors sim flow blocks crossings model_records test check clean
 all: netlists logic vectors
 
 netlists: $(NETLISTS)
 
 logic: $(VVP)
+
+logic_bench:
+	$(PYTHON) tests/logic/logic_bench.py
 
 vectors: $(VECTORS)
 
@@ -44,6 +47,10 @@ build/bench/linearity_codes.spice: benches/linearity_codes.py
 sim: all
 	signoff sim $(CONFIG) system --corner tt
 
+# OpenROAD flow of the logic, with its figures
+flow:
+	$(PYTHON) flow/flow_bench.py
+
 # RECORDS OUTSIDE CI
 # Figures are recorded in doc/crossings.md.
 RECORDS := benches/crossings.toml
@@ -56,6 +63,11 @@ blocks: all
 crossings: all
 	signoff sim $(RECORDS) linearity linearity_out stability comparator system \
 	  --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
+
+# The model draws its sigmas from the model bench over 40 samples, then runs 1,000 samples.
+model_records: all
+	signoff sim $(RECORDS) model --corner slow,fast --samples 40 --out build/sim/model_samples
+	$(PYTHON) tools/model_records.py build/sim/model_samples doc/model_records.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -65,7 +65,8 @@ let ugf_dump_mhz = 1e6
 let gain_dump_db = 1e6
 let missed = 0
 
-* Every branch on the dump bus, then every branch on OUT with its load.
+* Every branch on the dump bus, then every branch on OUT with its load. Each
+* loop gain is written for the datasheet's plots.
 foreach code 0 255
   foreach trim 0 32 63
     alterparam trim = $trim
@@ -85,6 +86,7 @@ foreach code 0 255
     meas ac loop_dc find loop_db at = 10
     let margin = 180 + phase
     echo "code $code trim $trim servo_ref: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+    wrdata loop_servo_ref_{$code}_{$trim}.dat loop_db loop_phase
     if ugf < 0
       let missed = missed + 1
     end
@@ -113,6 +115,7 @@ foreach code 0 255
     meas ac loop_dc find loop_db at = 10
     let margin = 180 + phase
     echo "code $code trim $trim servo_out: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+    wrdata loop_servo_out_{$code}_{$trim}.dat loop_db loop_phase
     if ugf < 0
       let missed = missed + 1
     end
@@ -160,6 +163,7 @@ foreach case 0 1 2
   meas ac loop_dc find loop_db at = 10
   let margin = 180 + phase
   echo "case $case dump_follower: ugf $&ugf Hz, margin $&margin deg, loop gain $&loop_dc dB"
+  wrdata loop_dump_follower_{$case}.dat loop_db loop_phase
   if ugf < 0
     let missed = missed + 1
   end

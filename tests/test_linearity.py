@@ -130,3 +130,25 @@ def test_reference_sweeps_must_match_the_sweeps():
     code, figures, _ = run(case("ramp.dat"), case("ramp.dat"), "--iref-sweep", case("iref_low.dat"))
     assert code != 0
     assert figures == {}
+
+
+def test_inl_difference_finds_the_bow_and_its_code():
+    ramp = [code * 0.25e-6 for code in range(256)]
+    bowed = [current + 0.25e-6 * 0.4 * (1 if code == 100 else 0) for code, current in enumerate(ramp)]
+    for first, second in ((ramp, bowed), (bowed, ramp)):
+        difference, code = linearity.inl_difference(first, second)
+        assert difference == pytest.approx(0.4, rel=1e-6)
+        assert code == 100
+
+
+def test_inl_difference_ignores_gain_and_offset():
+    ramp = [code * 0.25e-6 for code in range(256)]
+    scaled = [1e-9 + 1.1 * current for current in ramp]
+    assert linearity.inl_difference(ramp, scaled)[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_difference_of_a_flat_sweep_fails():
+    flat = [1e-6] * 256
+    ramp = [code * 0.25e-6 for code in range(256)]
+    with pytest.raises(linearity.SweepError):
+        linearity.inl_difference(ramp, flat)

@@ -39,14 +39,31 @@ def read_sweep(path):
     return currents
 
 
-def analyse(currents, iref=None):
+def endpoint_lsb(currents):
     lsb = (currents[-1] - currents[0]) / (CODES - 1)
     if not lsb > 0:
         raise SweepError("full scale is not above code 0")
+    return lsb
 
+
+def inl_profile(currents):
+    """INL of every code in LSB, endpoint fit."""
+    lsb = endpoint_lsb(currents)
+    return [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+
+
+def inl_difference(first, second):
+    """Largest difference between the INL of two sweeps, and the code where it lies."""
+    differences = [a - b for a, b in zip(inl_profile(first), inl_profile(second))]
+    code = max(range(CODES), key=lambda index: abs(differences[index]))
+    return abs(differences[code]), code
+
+
+def analyse(currents, iref=None):
+    lsb = endpoint_lsb(currents)
     steps = [b - a for a, b in zip(currents, currents[1:])]
     dnl = [step / lsb - 1 for step in steps]
-    inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+    inl = inl_profile(currents)
     dnl_max = max(abs(value) for value in dnl)
     monotonic = all(step > 0 for step in steps)
 
