@@ -79,7 +79,7 @@ def steering(V, parameters):
             - parameters["STEER_A"] * math.exp((V - parameters["STEER_V0"]) / parameters["STEER_SLOPE"]))
 
 
-def steering_parameters(log, leak, vdd):
+def steering_parameters(log, leak, segments, vdd):
     rows = re.findall(r"^code (\d+) vout (\S+) iout (\S+) vdump (\S+)$", log, re.MULTILINE)
     sweeps = {code: [[number(value, "steering sweep") for value in row[1:]] for row in rows if int(row[0]) == code]
               for code in STEERING_CODES}
@@ -121,13 +121,16 @@ def steering_parameters(log, leak, vdd):
 
     # STEERING CURVE
     # The split of the conserved total between OUT and the dump bus gives
-    # f(V_OUT)/f(V_DUMP); a constant factor takes up the nominal weights' error.
+    # f(V_OUT)/f(V_DUMP), weighted by the segments that each code puts on OUT
+    # (a mismatch sample's segments differ by a few tenths of an LSB). A
+    # constant factor takes up what is left.
     top = vdd - 0.4
     points = []
     for code in STEERING_CODES[1:]:
+        steered = sum(segments[:code // 32])
         for (voltage, current, dump), (_, full_scale, _) in zip(sweeps[code], full):
-            out = current - leak * (255 - code) / 255
-            points.append((voltage, dump, out / (full_scale - out) * (255 - code) / code))
+            out = current - leak * (255 - steered) / 255
+            points.append((voltage, dump, out / (full_scale - out) * (255 - steered) / steered))
     best = None
     for step in range(2, 121):
         width = 0.0025 * step
@@ -219,8 +222,14 @@ def main():
     # BLOCK RUNS
     legs = bias_parameters(run("benches/model_bias.sp", folder))
     array_log = run("benches/model_array.sp", folder)
-    leak = states(array_log, r"^state \S+ iout (\S+) vout (\S+)", ARRAY_STATES)[0][0]
-    steer = steering_parameters(run("benches/model_steering.sp", folder), leak, vdd)
+    currents = [row[0] for row in states(array_log, r"^state \S+ iout (\S+) vout (\S+)", ARRAY_STATES)]
+    leak = currents[0]
+
+    # With OUT at the top of its range both sides of every pair see one drain,
+    # so the single branches give the segments' weights to first order.
+    own = [current - leak * (1 - nominal / 255) for current, nominal in zip(currents[1:-1], NOMINAL)]
+    segments = [255 * value / sum(own) for value in own[len(BRANCHES) - 7:]]
+    steer = steering_parameters(run("benches/model_steering.sp", folder), leak, segments, vdd)
     array = array_parameters(array_log, steer, legs)
     load = load_parameters(run("benches/model_load.sp", folder))
     model = {**legs, **steer, **array}

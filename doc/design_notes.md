@@ -53,6 +53,19 @@ Each design failure that we met while building the first cut, with its cause and
 - **A nominal weight error of 6e-9 LSB.** With identical units and proportional cascodes the division is exact, so a nominal row judges nothing. The row runs over 40 fixed-seed samples at tt, slow and fast.
 - **The trim search slowed down with the extracted array.** Its 62 dummy units and 573 capacitors raised a slow sample from 18 to 24 s. KLU brought it to 14 s with the same decisions.
 
+## Model
+
+The model bench (`benches/model.py`) runs five block decks at the corner that signoff gives it, fits the model's parameters, runs the model in Icarus over all 256 codes and the trim search, and compares its INL with the transistor sweep. The figures below are `signoff sim signoff/bietra.toml model --corner NAME --samples 0`, schematic with the extracted array.
+
+- **A model of weights and one output conductance captured a tenth of the bow.** The first model took each branch's current alone into the next stage and the full-scale slope against V(OUT) from the compliance sweep. Its INL at tt was 0.003 LSB against the transistors' 0.025, and 0.09 against 0.21 at slow (agreement 0.18 LSB at slow, against 0.25). The sum of the single branches exceeded code 255 by 0.087 LSB at tt, so superposition failed. The servo holds the total at the summing node, so the full-scale slope is near zero and says nothing about how the total divides between OUT and the dump bus. That split is what moves: with the dump bus on the follower's floor, its cascodes have less VDS than those on OUT.
+- **A linear drain sensitivity overcorrected at fast.** A single conductance fitted to the single branches gave a bow at fast that the transistors do not have (model 0.047, transistors 0.015 LSB). A code-32 sweep with OUT forced showed why: the ratio of OUT-side to dump-side current per unit stays flat while OUT is low and falls only as the dump bus nears the top of its range. The steering factor is now f(V) = 1 + G V - A exp((V - V_top)/s), fitted to the split at codes 32, 128 and 224 over the OUT range, and each code shares the conserved total as N f(V_OUT) against (255 - N) f(V_DUMP).
+- **The follower bench's floor missed the select switch.** The dump follower bench senses SINK directly, so its floor (0.51 V at slow, 64 uA) lacks the transmission gate's drop; the dump bus sat at 0.63 V in the core. The floor is now fitted to the dump bus of the steering sweeps (OUT at 0 V), and its corner with the tracking line is rounded over a fitted width, because the transistor sweep showed the dump bus 14 to 32 mV above OUT at codes 160 to 192 where a hard maximum put it on OUT.
+- **Single-branch weights inherited the curve's error.** Small branches alone left OUT near 0.1 V, where the fitted curve is least accurate, and their weights came out 0.04 LSB low in total against a segment. The branches are now measured with OUT held at VDD - 0.4 V, where the follower tracks and both sides see one drain voltage.
+
+- **The steering fit read a mismatch sample's segments as nominal.** Over 40 samples at fast the agreement reached 0.33 LSB (sample 8), because the fit took each code's OUT share as N/255 while the sample's segments differ by a few tenths of an LSB, and the curve absorbed that difference. The fit now weights each code's split by the segments measured with OUT at VDD - 0.4 V. Over the same 40 samples (`signoff sim benches/crossings.toml model --corner slow,fast --samples 40`, 9 min on 7 cores) the agreement lies between 0.042 and 0.074 LSB at slow and between 0.024 and 0.040 LSB at fast.
+
+With these, the agreement is 0.0075, 0.052, 0.014 and 0.027 LSB at tt, slow, slow_hot and fast. The model still places the slow bow's peak 0.05 LSB low, because the fitted floor sits 14 mV under the dump bus near code 64.
+
 ## Open
 
 - **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for, and 0.51 MHz at the crossing of ss transistors with bcs passives at 85 C, where VG sits at 0.22 V and the output sink leaves saturation. The trim still settles there (crossings record). Its phase margin at slow is 59.3 deg, the lowest of any loop.
