@@ -12,7 +12,7 @@ LOGIC := rtl/bietra_logic.sv rtl/bus_latch.sv rtl/thermometer_decoder.sv rtl/tri
 VVP := build/logic/bietra_logic.vvp
 VECTORS := build/bench/system_bus.txt build/bench/linearity_codes.spice
 
-.PHONY: all netlists logic logic_bench vectors sim flow blocks crossings model_records test check clean
+.PHONY: all netlists logic logic_bench vectors sim flow blocks crossings model_records plots test check clean
 all: netlists logic vectors
 
 netlists: $(NETLISTS)
@@ -68,6 +68,20 @@ crossings: all
 model_records: all
 	signoff sim $(RECORDS) model --corner slow,fast --samples 40 --out build/sim/model_samples
 	$(PYTHON) tools/model_records.py build/sim/model_samples doc/model_records.md
+
+# DATASHEET PLOTS
+PLOTS := build/sim/plots
+PLOT := $(PYTHON) tools/plot_datasheet.py
+
+plots: all
+	signoff sim $(CONFIG) model --corner tt,slow,slow_hot,fast --samples 0 --out $(PLOTS)/model
+	signoff sim $(CONFIG) stability --corner slow --samples 0 --out $(PLOTS)/stability
+	$(PLOT) linearity doc/datasheet_linearity.png $(PLOTS)/model/spec/model/slow \
+	  --title "DNL and INL at slow, schematic with extracted array, and model"
+	$(PLOT) compliance doc/datasheet_compliance.png $(addprefix $(PLOTS)/model/spec/model/,tt slow slow_hot fast) \
+	  --title "Full scale against V(OUT), code 255, schematic with extracted array"
+	$(PLOT) loops doc/datasheet_loops.png $(PLOTS)/stability/spec/stability/slow_cload_5e-12 \
+	  --title "Loop gains at slow, 5 pF on OUT"
 
 test:
 	$(PYTHON) -m pytest -q tests
