@@ -52,7 +52,7 @@ flow:
 	$(PYTHON) flow/flow_bench.py
 
 # RECORDS OUTSIDE CI
-# Figures are recorded in doc/crossings.md.
+# Figures are recorded in the crossings record.
 RECORDS := benches/crossings.toml
 CROSSINGS := ff_low_hot,ff_low_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs
 

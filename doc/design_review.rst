@@ -182,10 +182,11 @@ then ran each case on the built circuit.
        current, which a model of weights, trim gain and output
        conductance alone would miss.
      - risks model_agreement
-     - Not built yet: the model must take the dump-side voltage, the
-       larger of OUT and the floor at that dump current, from the dump
-       follower bench.
-     - model bench (pending)
+     - The model takes the dump-side voltage as a rounded maximum of
+       OUT and a floor that rises with the square root of the dump
+       current, fitted to the dump bus of the core's own steering sweeps
+       at OUT = 0 V.
+     - model bench at every corner (row model_agreement)
    * - 15
      - A 3 mV (1 sigma) follower offset does not fit a 5 mV window; at
        ff with wcs passives, OUT at VDD - 0.4 V, 9 mV gives about

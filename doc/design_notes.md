@@ -61,12 +61,18 @@ The model bench (`benches/model.py`) runs five block decks at the corner that si
 - **A linear drain sensitivity overcorrected at fast.** A single conductance fitted to the single branches gave a bow at fast that the transistors do not have (model 0.047, transistors 0.015 LSB). A code-32 sweep with OUT forced showed why: the ratio of OUT-side to dump-side current per unit stays flat while OUT is low and falls only as the dump bus nears the top of its range. The steering factor is now f(V) = 1 + G V - A exp((V - V_top)/s), fitted to the split at codes 32, 128 and 224 over the OUT range, and each code shares the conserved total as N f(V_OUT) against (255 - N) f(V_DUMP).
 - **The follower bench's floor missed the select switch.** The dump follower bench senses SINK directly, so its floor (0.51 V at slow, 64 uA) lacks the transmission gate's drop; the dump bus sat at 0.63 V in the core. The floor is now fitted to the dump bus of the steering sweeps (OUT at 0 V), and its corner with the tracking line is rounded over a fitted width, because the transistor sweep showed the dump bus 14 to 32 mV above OUT at codes 160 to 192 where a hard maximum put it on OUT.
 - **Single-branch weights inherited the curve's error.** Small branches alone left OUT near 0.1 V, where the fitted curve is least accurate, and their weights came out 0.04 LSB low in total against a segment. The branches are now measured with OUT held at VDD - 0.4 V, where the follower tracks and both sides see one drain voltage.
-
 - **The steering fit read a mismatch sample's segments as nominal.** Over 40 samples at fast the agreement reached 0.33 LSB (sample 8), because the fit took each code's OUT share as N/255 while the sample's segments differ by a few tenths of an LSB, and the curve absorbed that difference. The fit now weights each code's split by the segments measured with OUT at VDD - 0.4 V. Over the same 40 samples (`signoff sim benches/crossings.toml model --corner slow,fast --samples 40`, 9 min on 7 cores) the agreement lies between 0.042 and 0.074 LSB at slow and between 0.024 and 0.040 LSB at fast.
 
-With these, the agreement is 0.0075, 0.052, 0.014 and 0.027 LSB at tt, slow, slow_hot and fast. The model still places the slow bow's peak 0.05 LSB low, because the fitted floor sits 14 mV under the dump bus near code 64.
+In the clean-clone CI run of 2026-12-23 the agreement is 0.0061, 0.054, 0.011 and 0.027 LSB at tt, slow, slow_hot and fast. The model still places the slow bow's peak 0.05 LSB low, because the fitted floor sits 14 mV under the dump bus near code 64.
+
+## Logic flow
+
+- **Global density items on the block alone.** The kit's KLayout deck reports 15 items of its density and fill-coverage rules (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate-poly fill) on the 127 um block. The flow's own fill left 13, so we kept the run without it. These rules are met by the chip's fill over the whole die, and the flow bench leaves their items out of flow_violations and prints their number on a note line. Every other rule is counted.
 
 ## Open
 
+
 - **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for, and 0.51 MHz at the crossing of ss transistors with bcs passives at 85 C, where VG sits at 0.22 V and the output sink leaves saturation. The trim still settles there (crossings record). Its phase margin at slow is 59.3 deg, the lowest of any loop.
 - **Clamp excursion** is 104 mV at tt and 108 mV at slow_hot for a 16 uA difference, against the 100 mV window, and the clamps carry only 12 uA at 100 mV at slow_hot.
+- **The model's slow bow** peaks 0.05 LSB below the transistors' near code 64, because the fitted floor of the dump bus sits 14 mV under it there. The agreement of 0.054 LSB is the largest of the four corners.
+- **The model record draws no comparator offset.** In the comparator_offset row a 10 mV latch offset moves the trip point by at most 83 nA, against the 127 nA that 0.2 % of full scale allows.
