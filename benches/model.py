@@ -88,11 +88,8 @@ def steering_parameters(log, leak, segments, vdd):
         fail("steering sweeps of " + ", ".join(str(len(sweep)) for sweep in sweeps.values()) + " points")
 
     # FULL SCALE AGAINST OUT
-    count = len(full)
-    mean_v = sum(v for v, _, _ in full) / count
-    mean_i = sum(i for _, i, _ in full) / count
-    slope = sum((v - mean_v) * (i - mean_i) for v, i, _ in full) / sum((v - mean_v) ** 2 for v, _, _ in full)
-    parameters = {"LAMBDA": slope / (mean_i - slope * mean_v)}
+    intercept, slope = least_squares([[1.0, voltage] for voltage, _, _ in full], [current for _, current, _ in full])
+    parameters = {"LAMBDA": slope / intercept}
 
     # DUMP FOLLOWER
     # The dump bus tracks OUT at the top of the range and rests on the
@@ -149,8 +146,17 @@ def steering_parameters(log, leak, segments, vdd):
     return parameters
 
 
-def array_parameters(log, steer, legs):
-    rows = states(log, r"^state \S+ iout (\S+) vout (\S+) vdump (\S+) iref (\S+)$", ARRAY_STATES)
+def array_states(log):
+    return states(log, r"^state \S+ iout (\S+) vout (\S+) vdump (\S+) iref (\S+)$", ARRAY_STATES)
+
+
+def branch_currents(rows):
+    """Each branch alone, less the leakage of the branches left on the dump bus."""
+    leak = rows[0][0]
+    return [row[0] - leak * (1 - nominal / 255) for row, nominal in zip(rows[1:-1], NOMINAL)]
+
+
+def array_parameters(rows, steer, legs):
     leak = rows[0][0]
     full_scale, full_voltage, _, iref = rows[-1]
     ib = iref * (legs["LEG_FIXED"] + legs["LEG_5"] + legs["LEG_HALF"]) / 128
@@ -161,8 +167,7 @@ def array_parameters(log, steer, legs):
     # A branch alone on OUT shares the conserved total with every other branch
     # on the dump bus, weighted by the steering curve at either drain.
     weights = []
-    for (current, voltage, dump, _), nominal in zip(rows[1:-1], NOMINAL):
-        own = current - leak * (1 - nominal / 255)
+    for (_, voltage, dump, _), own in zip(rows[1:-1], branch_currents(rows)):
         total = 255 * lsb * (1 + steer["LAMBDA"] * voltage)
         out, rest = steering(voltage, steer), steering(dump, steer)
         weights.append(255 * own * rest / (out * (total - own) + own * rest))
@@ -180,11 +185,8 @@ def load_parameters(log):
     points = [(math.sqrt(current), voltage) for current, voltage in points if current > 1e-7]
     if len(points) < 10:
         fail(f"{len(points)} points of the load sweep were read")
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / sum((x - mean_x) ** 2 for x, _ in points)
-    return {"V_LOAD": mean_y - slope * mean_x, "K_LOAD": slope}
+    offset, slope = least_squares([[1.0, root] for root, _ in points], [voltage for _, voltage in points])
+    return {"V_LOAD": offset, "K_LOAD": slope}
 
 
 def write_parameters(path, model, load):
@@ -221,16 +223,14 @@ def main():
 
     # BLOCK RUNS
     legs = bias_parameters(run("benches/model_bias.sp", folder))
-    array_log = run("benches/model_array.sp", folder)
-    currents = [row[0] for row in states(array_log, r"^state \S+ iout (\S+) vout (\S+)", ARRAY_STATES)]
-    leak = currents[0]
+    rows = array_states(run("benches/model_array.sp", folder))
 
     # With OUT at the top of its range both sides of every pair see one drain,
     # so the single branches give the segments' weights to first order.
-    own = [current - leak * (1 - nominal / 255) for current, nominal in zip(currents[1:-1], NOMINAL)]
+    own = branch_currents(rows)
     segments = [255 * value / sum(own) for value in own[len(BRANCHES) - 7:]]
-    steer = steering_parameters(run("benches/model_steering.sp", folder), leak, segments, vdd)
-    array = array_parameters(array_log, steer, legs)
+    steer = steering_parameters(run("benches/model_steering.sp", folder), rows[0][0], segments, vdd)
+    array = array_parameters(rows, steer, legs)
     load = load_parameters(run("benches/model_load.sp", folder))
     model = {**legs, **steer, **array}
     write_parameters(folder / "model_parameters.sv", model, load)

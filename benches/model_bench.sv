@@ -54,11 +54,15 @@ module model_bench;
 
   // The load law is solved by repeated substitution; the DAC's own slope
   // against V_OUT is a few ppm per mV, so three passes settle it.
+  function automatic real next_stage(real current);
+    return V_LOAD + K_LOAD * $sqrt(current > 0.0 ? current : 0.0);
+  endfunction
+
   task automatic settle_sweep;
     v_sweep = 0.0;
     repeat (4) begin
       #1;
-      v_sweep = V_LOAD + K_LOAD * $sqrt(i_sweep > 0.0 ? i_sweep : 0.0);
+      v_sweep = next_stage(i_sweep);
     end
     #1;
   endtask
@@ -67,7 +71,7 @@ module model_bench;
     v_out = 0.0;
     repeat (4) begin
       #1;
-      v_out = V_LOAD + K_LOAD * $sqrt(i_out > 0.0 ? i_out : 0.0);
+      v_out = next_stage(i_out);
     end
     #1;
   endtask

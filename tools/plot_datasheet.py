@@ -15,11 +15,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linearity  # noqa: E402
 
 
+def two_panels(title):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    upper.set_title(title, fontsize=9)
+    return figure, upper, lower
+
+
+def finish(figure, axes, output):
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def linearity_plot(folder, output, title):
     transistor = linearity.read_sweep(folder / "linearity.dat")
     model = linearity.read_sweep(folder / "model_sweep.dat")
     codes = range(linearity.CODES)
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    figure, upper, lower = two_panels(title)
     for currents, label, style in ((transistor, "schematic", "-"), (model, "model", "--")):
         lsb = linearity.endpoint_lsb(currents)
         dnl = [(b - a) / lsb - 1 for a, b in zip(currents, currents[1:])]
@@ -28,12 +41,8 @@ def linearity_plot(folder, output, title):
     upper.set_ylabel("DNL (LSB)")
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
-    upper.set_title(title, fontsize=9)
     upper.legend(fontsize=8)
-    for axis in (upper, lower):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    finish(figure, (upper, lower), output)
 
 
 def compliance_plot(folders, output, title):
@@ -49,17 +58,15 @@ def compliance_plot(folders, output, title):
     axis.set_xlabel("V(OUT) (V)")
     axis.set_ylabel("full-scale shift (LSB)")
     axis.set_title(title, fontsize=9)
-    axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    finish(figure, (axis,), output)
 
 
 def loop_plot(folder, output, title):
     loops = [("loop_servo_ref_255_0.dat", "servo_ref, code 255, t = 0"),
              ("loop_servo_out_255_32.dat", "servo_out, code 255, t = 32"),
              ("loop_dump_follower_1.dat", "dump follower, code 255, OUT high")]
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    figure, upper, lower = two_panels(title)
     for name, label in loops:
         rows = [line.split() for line in (folder / name).read_text().splitlines() if line.strip()]
         frequency = [float(row[0]) for row in rows]
@@ -70,12 +77,8 @@ def loop_plot(folder, output, title):
     upper.set_ylabel("loop gain (dB)")
     lower.set_ylabel("phase (deg)")
     lower.set_xlabel("frequency (Hz)")
-    upper.set_title(title, fontsize=9)
     upper.legend(fontsize=7)
-    for axis in (upper, lower):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    finish(figure, (upper, lower), output)
 
 
 def main():
