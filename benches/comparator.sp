@@ -1,176 +1,229 @@
-* comparator: bias and comparator through two calibration trials
-.include build/netlist/bias.spice
-.include build/netlist/comparator.spice
+Bietra comparator: trip point on the dump bus of the whole core in calibration
+.include $ROOT/spice/bietra_core.spice
+.include $ROOT/benches/include/core_bench.spice
+.include $ROOT/benches/include/code_static.spice
 
-vsup vdd 0 {vdd}
-vss vss 0 0
-xbias vdd vss iref vss vss vss vss vss t5 cal rd vref nb vnb vnc vcm bias
-xdut vddc vss cmp vnb vnc vcm cal crst cstb cmpo comparator
-vsupc vddc 0 {vdd}
+* DUT
+* CAL high with every line low puts the whole array on the dump bus and the
+* dump bus on CMP, as in a trial of the trim search.
+xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CRST CSTB CMPO bietra_core
 
-* IREF from the chip's PMOS mirror
-iref vdd iref 8u
-riref vdd iref 10meg
-ciref iref vss 0.2p
+* NEXT STAGE
+vout OUT load 0
+xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
-* RD held at VDD - 0.2 V, servo tails on NB
-vrd rd 0 {vdd-0.2}
-xnbload nbd nb vss vss sg13_lv_nmos w=50u l=1u ng=50
-vnbload nbd 0 0.3
+* CALIBRATION LINES
+* core_bench.spice ties CAL, CRST and CSTB low through 1 kOhm. The control
+* section opens those resistors, and these drivers take over through their own.
+* CRST falls on a clock edge at 0.1 us, CSTB rises on the next falling edge and
+* CMPO is read on the rising edge after it, as the logic does.
+vcal drive_cal 0 0
+r_cal_drive drive_cal CAL 1k
+vcrst drive_crst 0 pwl(0 0 100n 0 101n 0)
+r_crst_drive drive_crst CRST 1k
+vcstb drive_cstb 0 pwl(0 0 600n 0 601n 0)
+r_cstb_drive drive_cstb CSTB 1k
 
-* DAC: cascoded source with 50 MOhm output resistance and the DUMP wire load
-idac vdd cmp 0
-rdac vdd cmp 50meg
-cdump cmp vss 0.2p
+* PROBE
+* A small test current into CMP from a PMOS mirror on its own supply, beside
+* the array, moves the DAC side by less than a trim step.
+vprobesupply PROBESUPPLY 0 {vdd}
+iprobe PROBEGATE 0 0
+xprobe_diode PROBEGATE PROBEGATE PROBESUPPLY PROBESUPPLY sg13_lv_pmos w=2u l=4u ng=1 m=1
+xprobe_out PROBEOUT PROBEGATE PROBESUPPLY PROBESUPPLY sg13_lv_pmos w=2u l=4u ng=1 m=1
+* ngspice names the core's inner nets xdut.NAME once it is flattened, so the probe
+* reaches CMP without a test pin on the core.
+vprobe PROBEOUT xdut.cmp 0
 
-* CMPO into the logic's input bridge
-ccmpo cmpo vss 20f
+.option klu
 
-* CMP can be forced to VCM + vshift through rforce to measure the sink and the clamps
-eforce fnode 0 vcm 0 1
-vshift fnode2 fnode 0
-rforce fnode2 cmp 1e15
-
-* LOGIC THROUGH 1K WITH 1 NS EDGES
-* CAL rises at 1 us. Trial 1 resets 2 to 3 us and strobes 3.5 to 4.5 us (sampled at 4 us),
-* trial 2 resets 4 to 5 us and strobes 5.5 to 6.5 us (sampled at 6 us).
-vt5 t5s 0 {vdd}
-rt5 t5s t5 1k
-vcal cals 0 pwl(0 0 1u 0 1.001u {vdd})
-rcal cals cal 1k
-vcrst crsts 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
-rcrst crsts crst 1k
-vcstb cstbs 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u 0)
-rcstb cstbs cstb 1k
-
-.options reltol=1e-4 method=gear
+.csparam supply = {vdd}
 
 .control
 set num_threads=1
-save v(cmp) v(vcm) v(cmpo) v(vdd) v(iref) i(vshift) i(vsupc) @n.xdut.xmncu.nsg13_lv_nmos[ids] @n.xdut.xmpcl.nsg13_lv_pmos[ids]
-setplot const
-let level = vector(5)
-let clamp = vector(5)
-let setting = vector(4)
-let trip = vector(3)
-let swing = vector(4)
-let choice = vector(2)
+alter r_cal resistance = 1e15
+alter r_crst resistance = 1e15
+alter r_cstb resistance = 1e15
+alter vcal dc = $&supply
+alter vcode dc = 0
 
-* CMP FORCED, NO RESET OR STROBE
-alter @vcrst[pwl] = [ 0 0 7u 0 ]
-alter @vcstb[pwl] = [ 0 0 7u 0 ]
-alter rforce resistance = 1
-let shift = vector(5)
-let shift[1] = 0.05
-let shift[2] = -0.05
-let shift[3] = 0.1
-let shift[4] = -0.1
-let index = 0
-while index < 5
-  let value = shift[index]
-  alter vshift dc = $&value
-  tran 2n 6u
-  let last = length(v(cmp)) - 1
-  let const.level[index] = -i(vshift)[last]
-  let const.clamp[index] = abs(@n.xdut.xmncu.nsg13_lv_nmos[ids][last]) + abs(@n.xdut.xmpcl.nsg13_lv_pmos[ids][last])
-  let const.setting[0] = v(vdd)[last]
-  let const.setting[1] = v(vcm)[last]
-  let const.setting[2] = 8e-6 + (v(vdd)[last] - v(iref)[last]) / 10e6
-  meas tran idd_off find i(vsupc) at=0.9u
-  let const.setting[3] = -idd_off
-  setplot const
-  let index = index + 1
-end
-alter rforce resistance = 1e15
-alter vshift dc = 0
-let high = setting[0]
-alter @vcrst[pwl] = [ 0 0 2u 0 2.001u $&high 3u $&high 3.001u 0 4u 0 4.001u $&high 5u $&high 5.001u 0 ]
-alter @vcstb[pwl] = [ 0 0 3.5u 0 3.501u $&high 4.5u $&high 4.501u 0 5.5u 0 5.501u $&high 6.5u $&high 6.501u 0 ]
+* The PSP devices report ids in their own frame after source-drain interchange,
+* so each switch current is signed by its sdint (-1 when interchanged).
+save v(xdut.cmp) v(xdut.vcm) v(cmpo) i(vprobe) i(viref)
++ @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
++ @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint]
++ @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids] @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint]
++ @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[ids]
++ @n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids]
 
-* The sink is the forced current plus the DAC resistor's (VDD - VCM) / 50M.
-* Trip points are taken against this measured sink, so they hold the comparator's offset alone.
-let supply = setting[0]
-let vcm_v = setting[1]
-let iref_in = setting[2]
-let isink = level[0] + (supply - vcm_v) / 50e6
-let ref_error_pct = (isink / (iref_in * 255 / 32) - 1) * 100
-let clamp_leak_na = clamp[0] * 1e9
-let clamp_leak50_na = max(clamp[1], clamp[2]) * 1e9
-let clamp_high_ua = clamp[3] * 1e6
-let clamp_low_ua = clamp[4] * 1e6
-let base = isink - (supply - vcm_v) / 50e6
-let idd_off_na = setting[3] * 1e9
+let high = supply
+let const_reset = vector(7)
+let level = 0
+let trim = 32
+let switch_current = 0
 
-* BISECTION OVER THE DAC EXCESS, 9 STEPS OVER +/-0.5 UA
-* pass 0: trial 2, pass 1: trial 1, pass 2: trial 2 with 10 mV on the latch input device
-let pass = 0
-while pass < 3
-  if pass = 2
-    alter @n.xdut.xmpi1.nsg13_lv_pmos[delvto] = 0.01
+* COARSE BALANCE
+* A binary search over the trim on the reset switch current, with CMP held at
+* VCM, finds the last trim below the reference sink. One step lower puts the
+* DAC side 0.5 to 1 trim step under the sink, so the probe spans the trip.
+let step = 32
+while step >= 1
+  let divisor = 1
+  foreach source vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
+    let level = supply * (floor(trim / divisor) - 2 * floor(trim / (2 * divisor)))
+    alter $source dc = $&level
+    let divisor = divisor * 2
   end
-  let low = -0.5e-6
-  let high = 0.5e-6
+  alter @vcrst[pwl] = [ 0 $&high 1u $&high ]
+  op
+  let const.switch_current = @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids]
+  setplot const
+  if switch_current > 0
+    let trim = trim - step
+  end
+  let step = step / 2
+  if step >= 1
+    let trim = trim + step
+  end
+end
+let trim = trim - 1
+if trim < 0
+  echo "error: no trim code puts the DAC under the reference sink"
+  quit 1
+end
+let divisor = 1
+foreach source vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
+  let level = supply * (floor(trim / divisor) - 2 * floor(trim / (2 * divisor)))
+  alter $source dc = $&level
+  let divisor = divisor * 2
+end
+echo "balance trim $&trim"
+
+* BALANCE AT VCM
+* The DAC current through the select switch and the reference sink, with CMP
+* reset to VCM. The trip point is judged against their difference, so the
+* clamps' net current and every other error of the comparator count in it.
+let dac = 0
+let sink = 0
+let clamp_net = 0
+let clamp_sum = 0
+let vcm_level = 0
+let reference = 0
+op
+let const.dac = @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint] * @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids]
+let const.sink = @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[ids]
+let const.clamp_net = @n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids]
+let const.clamp_sum = abs(@n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids])
+let const.vcm_level = v(xdut.vcm)
+let const.reference = i(viref)
+setplot const
+echo "dac $&dac A, sink $&sink A, clamp net $&clamp_net A, clamp sum $&clamp_sum A"
+
+* BISECTION OVER THE PROBE, 10 STEPS OVER 0 TO 2 UA
+* pass 0: nominal, pass 1: +10 mV on latch input XMPI1, pass 2: -10 mV
+let trip = vector(3)
+let decision = 0
+let pass = 0
+alter @vcrst[pwl] = [ 0 $&high 100n $&high 101n 0 ]
+alter @vcstb[pwl] = [ 0 0 600n 0 601n $&high ]
+while pass < 3
+  if pass = 1
+    alter @n.xdut.xcomparator.xmpi1.nsg13_lv_pmos[delvto] = 0.01
+  end
+  if pass = 2
+    alter @n.xdut.xcomparator.xmpi1.nsg13_lv_pmos[delvto] = -0.01
+  end
+  let low = 0
+  let high_probe = 2e-6
   let step = 0
-  while step < 9
-    let middle = (low + high) / 2
-    let current = base + middle
-    alter idac dc = $&current
-    tran 5n 6.1u
-    if pass = 1
-      meas tran decision find v(cmpo) at=4u
-    else
-      meas tran decision find v(cmpo) at=6u
-    end
-    let const.choice[0] = decision
+  while step < 10
+    let middle = (low + high_probe) / 2
+    alter iprobe dc = $&middle
+    tran 2n 1.1u
+    meas tran decided find v(cmpo) at=1.1u
+    let const.decision = decided
     setplot const
-    if choice[0] > supply / 2
-      let high = middle
+    if decision > supply / 2
+      let high_probe = middle
     else
       let low = middle
     end
     let step = step + 1
   end
-  let const.trip[pass] = (low + high) / 2
+  if low = 0 | high_probe = 2e-6
+    echo "error: the trip point lies outside the probe's range in pass $&pass"
+    quit 1
+  end
+  let const.level = (low + high_probe) / 2
+  alter iprobe dc = $&level
+  alter @vcrst[pwl] = [ 0 $&high 1u $&high ]
+  op
+  let const.trip[pass] = const.dac + i(vprobe) - const.sink
+  setplot const
+  alter @vcrst[pwl] = [ 0 $&high 100n $&high 101n 0 ]
   let pass = pass + 1
 end
-alter @n.xdut.xmpi1.nsg13_lv_pmos[delvto] = 0
+alter @n.xdut.xcomparator.xmpi1.nsg13_lv_pmos[delvto] = 0
 
-* EXCURSIONS WITH THE DAC 16 UA ABOVE AND BELOW
-* 1 ns steps, because the overshoot after CRST falls lasts about 20 ns
-let current = base + 16e-6
-alter idac dc = $&current
-tran 5n 6.1u 0 1n
-meas tran peak1 max v(cmp) from=3u to=4.5u
-meas tran peak2 max v(cmp) from=5u to=6.1u
-let const.swing[0] = peak1
-let const.swing[1] = peak2
-setplot const
-let current = base - 16e-6
-alter idac dc = $&current
-tran 5n 6.1u 0 1n
-meas tran dip1 min v(cmp) from=3u to=4.5u
-meas tran dip2 min v(cmp) from=5u to=6.1u
-let const.swing[2] = dip1
-let const.swing[3] = dip2
-setplot const
+* EXCURSIONS
+* Trims 0 and 63 put the DAC about 16 uA under and over the sink. Steps of
+* 1 ns follow the clamps as they catch CMP after the release.
+let swing = vector(2)
+let excess = vector(2)
+let peak = 0
+alter iprobe dc = 0
+foreach end_trim 0 63
+  let level_low = 0
+  let level_high = supply
+  if $end_trim = 0
+    let level_set = level_low
+  else
+    let level_set = level_high
+  end
+  foreach source vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
+    alter $source dc = $&level_set
+  end
+  alter @vcrst[pwl] = [ 0 $&high 1u $&high ]
+  op
+  let const.peak = @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids]
+  setplot const
+  alter @vcrst[pwl] = [ 0 $&high 100n $&high 101n 0 ]
+  tran 1n 1.1u 0 1n
+  let deviation = v(xdut.cmp) - v(xdut.vcm)
+  if $end_trim = 0
+    meas tran extreme min deviation from = 100n to = 1.1u
+    let const.swing[0] = -extreme
+    let const.excess[0] = const.peak
+  else
+    meas tran extreme max deviation from = 100n to = 1.1u
+    let const.swing[1] = extreme
+    let const.excess[1] = const.peak
+  end
+  setplot const
+end
 
 let trip_na = trip[0] * 1e9
-let trip_first_na = trip[1] * 1e9
-let trip_offset_na = trip[2] * 1e9
-let cmp_high_mv = (max(swing[0], swing[1]) - vcm_v) * 1000
-let cmp_low_mv = (vcm_v - min(swing[2], swing[3])) * 1000
+let trip_offset_na = trip[1] * 1e9
+let trip_offset_negative_na = trip[2] * 1e9
+let ref_error_pct = (sink / (reference * 255 / 32) - 1) * 100
+let clamp_net_na = clamp_net * 1e9
+let clamp_leak_na = clamp_sum * 1e9
+let vcm_v = vcm_level
+let cmp_low_mv = swing[0] * 1000
+let cmp_high_mv = swing[1] * 1000
+let excess_low_ua = excess[0] * 1e6
+let excess_high_ua = excess[1] * 1e6
 echo "vcm_v = $&vcm_v"
-echo "idd_off_na = $&idd_off_na"
 echo "ref_error_pct = $&ref_error_pct"
+echo "clamp_net_na = $&clamp_net_na"
 echo "clamp_leak_na = $&clamp_leak_na"
-echo "clamp_leak50_na = $&clamp_leak50_na"
-echo "clamp_high_ua = $&clamp_high_ua"
-echo "clamp_low_ua = $&clamp_low_ua"
 echo "trip_na = $&trip_na"
-echo "trip_first_na = $&trip_first_na"
 echo "trip_offset_na = $&trip_offset_na"
-echo "cmp_high_mv = $&cmp_high_mv"
+echo "trip_offset_na = $&trip_offset_negative_na"
+echo "excess_low_ua = $&excess_low_ua"
 echo "cmp_low_mv = $&cmp_low_mv"
+echo "excess_high_ua = $&excess_high_ua"
+echo "cmp_high_mv = $&cmp_high_mv"
 .endc
-
 .end

@@ -1,111 +1,160 @@
-Bietra trim search: binary search on the comparator node, then full scale into the next stage
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+Bietra trim search: the logic's search through the comparator, then full scale into the next stage
 .include $ROOT/spice/bietra_core.spice
-.include $ROOT/benches/include/core_bench.spice
-.include $ROOT/benches/include/code_static.spice
+.include $ROOT/spice/bietra.spice
+.include $ROOT/benches/include/reference.spice
 
-* DUT
-xdut VDD 0 IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CRST CSTB CMPO bietra_core
+* CLOCK AND RESET
+* RST_N rises at 1.5 us. The first two rising edges after it are taken by the
+* reset synchroniser, and DONE rises 14 cycles after it.
+vclk drive_clk 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+r_clk drive_clk CLK 1k
+c_clk CLK 0 20f
+vrst drive_rst 0 pwl(0 0 1.5u 0 1.501u {vdd})
+r_rst drive_rst RST_N 1k
+c_rst RST_N 0 20f
 
-* NEXT STAGE
+* BUS
+* Instance address 37. A write of code 255 during the search reaches the
+* lines on the edge after DONE.
+vhigh BUS_HIGH 0 {vdd}
+r_a5 BUS_HIGH BUS_A5 1k
+r_a4 0 BUS_A4 1k
+r_a3 0 BUS_A3 1k
+r_a2 BUS_HIGH BUS_A2 1k
+r_a1 0 BUS_A1 1k
+r_a0 BUS_HIGH BUS_A0 1k
+r_id5 BUS_HIGH ID5 1k
+r_id4 0 ID4 1k
+r_id3 0 ID3 1k
+r_id2 BUS_HIGH ID2 1k
+r_id1 0 ID1 1k
+r_id0 BUS_HIGH ID0 1k
+r_d7 BUS_HIGH BUS_D7 1k
+r_d6 BUS_HIGH BUS_D6 1k
+r_d5 BUS_HIGH BUS_D5 1k
+r_d4 BUS_HIGH BUS_D4 1k
+r_d3 BUS_HIGH BUS_D3 1k
+r_d2 BUS_HIGH BUS_D2 1k
+r_d1 BUS_HIGH BUS_D1 1k
+r_d0 BUS_HIGH BUS_D0 1k
+vwe drive_we 0 pwl(0 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0)
+r_we drive_we BUS_WE 1k
+
+* DUT AND NEXT STAGE
+xdut VDD 0 IREF OUT CLK RST_N BUS_A0 BUS_A1 BUS_A2 BUS_A3 BUS_A4 BUS_A5
++ BUS_D0 BUS_D1 BUS_D2 BUS_D3 BUS_D4 BUS_D5 BUS_D6 BUS_D7 BUS_WE
++ ID0 ID1 ID2 ID3 ID4 ID5 DONE bietra
+c_done DONE 0 20f
 vout OUT load 0
 xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
-* CALIBRATION LINES
-* core_bench.spice ties CAL and CRST low through 1 kOhm. The control section
-* opens those two resistors, and these drivers take over through their own 1 kOhm.
-vcal drive_cal 0 0
-r_cal_drive drive_cal CAL 1k
-vcrst drive_crst 0 0
-r_crst_drive drive_crst CRST 1k
+* RESET STATE AT THE OPERATING POINT
+* The logic's bridges sit at 0 V in the operating point, so the lines that
+* reset sets high are held there for it: the search then starts from a core
+* that has settled in calibration at t = 32.
+.ic v(xdut.cal)={vdd} v(xdut.crst)={vdd} v(xdut.trim5)={vdd}
 
-* KLU halves the time of each operating point against Sparse 1.3 here.
+* MID-TRIM FULL SCALE
+* From 17.6 us the bench pulls the trim lines to t = 32 through 10 Ohm against
+* the bridges' 1 kOhm, so the same sample gives its untrimmed full scale at
+* code 255 in normal mode.
+.param t_force = 17.6u
+.func force(moment) {min(max((moment - t_force) / 1n, 0), 1) / 10}
+b_force_trim5 xdut.trim5 0 i = force(time) * (v(xdut.trim5) - {vdd})
+b_force_trim4 xdut.trim4 0 i = force(time) * v(xdut.trim4)
+b_force_trim3 xdut.trim3 0 i = force(time) * v(xdut.trim3)
+b_force_trim2 xdut.trim2 0 i = force(time) * v(xdut.trim2)
+b_force_trim1 xdut.trim1 0 i = force(time) * v(xdut.trim1)
+b_force_trim0 xdut.trim0 0 i = force(time) * v(xdut.trim0)
+
 .option klu
 
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
-alter r_cal resistance = 1e15
-alter r_crst resistance = 1e15
-
 * The PSP devices report ids in their own frame after source-drain interchange,
 * so each switch current is signed by its sdint (-1 when interchanged).
-save v(xdut.cmp) v(xdut.vcm) i(vout) i(viref)
-+ @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
-+ @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint]
+save v(CLK) v(RST_N) v(DONE) i(vout) i(viref) v(xdut.cstb) v(xdut.crst) v(xdut.cmpo)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
++ v(xdut.xcore.cmp) v(xdut.xcore.vcm)
++ @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
++ @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint]
+* Steps of up to 50 ns where nothing switches, as in the system bench.
+tran 2n 20.5u 0 50n
+let half = supply / 2
+meas tran t_reset when v(RST_N) = half rise = 1
+let switch_current = @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids]
 
-* CALIBRATION MODE
-alter vcal dc = $&supply
-alter vcrst dc = $&supply
-alter vcode dc = 0
-
-* SEARCH
-* A failed operating point leaves no vectors after destroy, so a read of it fails
-* and the driver script rejects the run.
-let trim = 32
-let step = 32
-let switch_current = 0
-let cmp_offset = 0
-while step >= 1
-  let divisor = 1
-  foreach source vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
-    let level = supply * (floor(trim / divisor) - 2 * floor(trim / (2 * divisor)))
-    alter $source dc = $&level
-    let divisor = divisor * 2
+* TRIALS
+* Each trial's DAC excess is the reset switch current just before CRST falls;
+* its decision is CMPO just before the rising edge that samples it. A decision
+* against the sign of the excess is counted, which is expected within the
+* comparator's offset.
+let against = 0
+let cmp_swing_mv = 0
+let trial = 1
+while trial <= 6
+  meas tran t_release when v(xdut.crst) = half fall = $&trial td = t_reset
+  meas tran t_strobe when v(xdut.cstb) = half rise = $&trial td = t_reset
+  let t_settled = t_release - 5e-9
+  let t_sample = t_strobe + 450e-9
+  meas tran excess find switch_current at = t_settled
+  meas tran decision find v(xdut.cmpo) at = t_sample
+  meas tran cmp_peak max v(xdut.xcore.cmp) from = t_release to = t_strobe
+  meas tran cmp_dip min v(xdut.xcore.cmp) from = t_release to = t_strobe
+  meas tran vcm find v(xdut.xcore.vcm) at = t_strobe
+  let trim = 0
+  let weight = 1
+  foreach line trim0 trim1 trim2 trim3 trim4 trim5
+    meas tran level find v(xdut.$line) at = t_strobe
+    let trim = trim + weight * (level gt half)
+    let weight = weight * 2
   end
-  destroy all
-  op
-  let const.switch_current = @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids]
-  let const.cmp_offset = v(xdut.cmp) - v(xdut.vcm)
-  setplot const
-  echo "trial $&trim: switch_current $&switch_current A, cmp_offset $&cmp_offset V"
-  if switch_current > 0
-    let trim = trim - step
+  let larger = decision gt half
+  let swing_mv = max(cmp_peak - vcm, vcm - cmp_dip) * 1000
+  echo "trial $&trial: trim $&trim switch_current $&excess A decision $&larger swing $&swing_mv mV"
+  if (excess gt 0) ne larger
+    let against = against + 1
   end
-  let step = step / 2
-  if step >= 1
-    let trim = trim + step
+  if swing_mv gt cmp_swing_mv
+    let cmp_swing_mv = swing_mv
   end
-end
-let trim_code = trim
-
-* NORMAL MODE AT CODE 255
-alter vcal dc = 0
-alter vcrst dc = 0
-alter vcode dc = 255
-let full_scale = vector(2)
-let reference = vector(2)
-let current = 0
-let iref = 0
-let pass = 0
-while pass < 2
-  if pass = 1
-    let trim = 32
-  end
-  let divisor = 1
-  foreach source vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
-    let level = supply * (floor(trim / divisor) - 2 * floor(trim / (2 * divisor)))
-    alter $source dc = $&level
-    let divisor = divisor * 2
-  end
-  destroy all
-  op
-  let const.current = i(vout)
-  let const.iref = i(viref)
-  setplot const
-  echo "normal mode at trim $&trim: full_scale $&current A, iref $&iref A"
-  let full_scale[pass] = current
-  let reference[pass] = iref
-  let pass = pass + 1
+  let trial = trial + 1
 end
 
-let trimmed_fs_pct = (full_scale[0] / (255 * reference[0] / 32) - 1) * 100
-let untrimmed_error_pct = (full_scale[1] / (255 * reference[1] / 32) - 1) * 100
+* SEARCH RESULT AND FULL SCALE
+* DONE must rise by 15 us for the fixed windows below: the code reaches the
+* lines a cycle later, and full scale settles within 1 us of that.
+meas tran t_done when v(DONE) = half rise = 1
+if t_done > 15e-6
+  echo "error: DONE rose at $&t_done s, after the full-scale windows open"
+  quit 1
+end
+let search_cycles = ceil((t_done - t_reset) / 1e-6 - 1e-3)
+let trim_code = 0
+let weight = 1
+foreach line trim0 trim1 trim2 trim3 trim4 trim5
+  meas tran level find v(xdut.$line) at = 16u
+  let trim_code = trim_code + weight * (level gt half)
+  let weight = weight * 2
+end
+meas tran full_scale avg i(vout) from = 16.5u to = 17.5u
+meas tran reference avg i(viref) from = 16.5u to = 17.5u
+let trimmed_fs_pct = (full_scale / (255 * reference / 32) - 1) * 100
+echo "normal mode at trim $&trim_code: full_scale $&full_scale A, iref $&reference A"
+
+* MID TRIM
+meas tran mid_scale avg i(vout) from = 19.5u to = 20.5u
+meas tran mid_reference avg i(viref) from = 19.5u to = 20.5u
+let untrimmed_error_pct = (mid_scale / (255 * mid_reference / 32) - 1) * 100
+echo "normal mode at trim 32: full_scale $&mid_scale A, iref $&mid_reference A"
+
 echo "trimmed_fs_pct = $&trimmed_fs_pct"
 echo "untrimmed_error_pct = $&untrimmed_error_pct"
 echo "trim_code = $&trim_code"
+echo "search_cycles = $&search_cycles"
+echo "decisions_against_excess = $&against"
+echo "cmp_swing_mv = $&cmp_swing_mv"
 .endc
 .end

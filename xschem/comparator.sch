@@ -40,10 +40,10 @@ density of 0.25 uA per um} 470 1245 0 0 0.2 0.2 {}
 T {255 units of 0.6u x 18u
 against 32 in bias: 0.2%
 sigma} 470 1405 0 0 0.2 0.2 {}
-T {1.9 pF: 10 mV of latch
-offset is 40 nA, and
-it slows the clamp
-loops} 650 1255 0 0 0.2 0.2 {}
+T {no capacitor: the dump bus
+gives 2 pF, and every pF
+costs 20 nA of trip point
+per 10 mV of latch offset} 650 1255 0 0 0.2 0.2 {}
 T {estimated wire load} 810 1255 0 0 0.2 0.2 {}
 T {reset gate, 16
 uA at a few mV} 790 1080 0 0 0.2 0.2 {}
@@ -55,21 +55,24 @@ T {pair in weak inversion for gain} 1300 1310 0 0 0.2 0.2 {}
 T {pair,
 threshold
 side} 1540 1290 0 0 0.2 0.2 {}
-T {diode takes the excess} 1500 1470 0 0 0.2 0.2 {}
-T {18 uA: off until the pair passes
-60%, short to hold GU low, 1u
+T {diode takes the excess, L
+as the clamp} 1500 1470 0 0 0.2 0.2 {}
+T {12 uA: off until the pair passes
+40%, short to hold GU low, 1u
 fingers as the diode} 1740 1470 0 0 0.2 0.2 {}
-T {8x the diode: 16 uA at 2
-uA of excess} 1980 1470 0 0 0.2 0.2 {}
+T {4x the diode at minimum L:
+lv NMOS at L 0.13u leaks a
+tenth of L 0.5u at ff, 85 C} 1980 1470 0 0 0.2 0.2 {}
 T {PMOS diode} 2350 1080 0 0 0.2 0.2 {}
 T {4x the diode, 8x in all} 2590 1080 0 0 0.2 0.2 {}
 T {tail 30 uA, wide for
 headroom at 1.08 V} 2930 1080 0 0 0.2 0.2 {}
 T {2x copy to the PMOS side} 2300 1470 0 0 0.2 0.2 {}
-T {18 uA: off until the pair passes
-60%, short to hold GL low, 1u
+T {12 uA: off until the pair passes
+40%, short to hold GL low, 1u
 fingers as the diode} 2540 1470 0 0 0.2 0.2 {}
-T {diode takes the excess} 2780 1470 0 0 0.2 0.2 {}
+T {diode takes the excess, L
+as the copy} 2780 1470 0 0 0.2 0.2 {}
 T {pair in weak inversion for gain} 2780 1310 0 0 0.2 0.2 {}
 T {pair,
 threshold
@@ -141,7 +144,6 @@ N 410 1270 410 1430 {}
 N 400 1460 400 1540 {}
 N 400 1430 410 1430 {}
 N 410 1430 410 1540 {}
-N 640 1240 640 1540 {}
 N 800 1240 800 1540 {}
 N 720 1100 730 1100 {}
 N 730 1100 730 1140 {}
@@ -454,7 +456,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 380 1430 0 0 {name=MBREF l=18u w=153u ng=255 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 1270 0 0 {name=MSNR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 1270 2 1 {name=MSPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 1270 0 0 {name=MSDR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 640 1210 0 0 {name=CINT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {capa.sym} 800 1210 0 0 {name=CWIRE m=1 value=0.2p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 2 1 {name=MNRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1100 0 0 {name=MPRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -471,15 +472,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 2230 0 0 {name=MNSL l=9u w=2.4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1100 0 0 {name=MPTU l=2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1270 0 0 {name=MPU1 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1270 0 1 {name=MPU2 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1430 0 0 {name=MNLU l=0.5u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1430 0 0 {name=MNDU l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1430 0 0 {name=MNCU l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1430 0 0 {name=MNLU l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1430 0 0 {name=MNDU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1430 0 0 {name=MNCU l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 1100 0 0 {name=MPTL l=2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 1270 0 0 {name=MPL1 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 1270 0 1 {name=MPL2 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1430 0 0 {name=MNLL l=0.5u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 1430 0 0 {name=MNDL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1430 0 1 {name=MNML l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1430 0 0 {name=MNLL l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 1430 0 0 {name=MNDL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1430 0 1 {name=MNML l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1100 0 0 {name=MPDP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1100 0 0 {name=MPCL l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 1100 0 0 {name=MPLT l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -574,7 +575,7 @@ C {lab_pin.sym} 40 1270 0 0 {name=l70 lab=CAL_B}
 C {lab_pin.sym} -550 1230 0 1 {name=l71 lab=VDD}
 C {lab_wire.sym} 200 1210 0 0 {name=l72 lab=CGR}
 C {lab_pin.sym} 400 1350 0 0 {name=l73 lab=NR}
-C {lab_pin.sym} 360 1430 0 0 {name=l74 lab=VNB}
+C {lab_pin.sym} 360 1430 0 0 {name=l74 lab=VNBL}
 C {lab_pin.sym} 680 1100 0 0 {name=l75 lab=CRST_BUF}
 C {lab_pin.sym} 1000 1100 0 0 {name=l76 lab=CRST_B}
 C {lab_pin.sym} 730 1140 0 1 {name=l77 lab=VSS}
@@ -641,3 +642,27 @@ C {lab_pin.sym} 3260 2570 0 1 {name=l137 sig_type=std_logic lab=LT}
 C {lab_pin.sym} 3220 2600 0 0 {name=l138 sig_type=std_logic lab=STB_B}
 C {lab_pin.sym} 3260 2630 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3260 2600 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1100 0 0 {name=MPBLEED l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 1100 0 0 {name=l141 lab=PB}
+C {lab_pin.sym} 2080 1070 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} 2080 1100 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 2080 1130 0 1 {name=l144 lab=GP}
+T {bleed: holds GP at VDD
+until the copy passes
+a few hundred nA} 1880 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2000 0 0 {name=MSNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 2000 0 0 {name=l145 lab=CAL_BUF}
+C {lab_pin.sym} 1720 1970 0 1 {name=l146 lab=VNB}
+C {lab_pin.sym} 1720 2030 0 1 {name=l147 lab=VNBL}
+C {lab_pin.sym} 1720 2000 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2000 0 0 {name=MSDNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 2000 0 0 {name=l149 lab=CAL_B}
+C {lab_pin.sym} 2120 1970 0 1 {name=l150 lab=VNBL}
+C {lab_pin.sym} 2120 2030 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 2120 2000 0 1 {name=l152 lab=VSS}
+T {SINK GATE} 1680 1880 0 0 0.4 0.4 {}
+T {passes VNB in calibration: the sink's
+25 pF gate is cut from VNB before its
+channel collapses, so CAL falling
+leaves IB alone} 1760 2050 0 0 0.2 0.2 {}
+T {sink gate at VSS while CAL low} 2160 2050 0 0 0.2 0.2 {}

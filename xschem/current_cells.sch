@@ -43,13 +43,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l35 lab=VCAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l36 lab=X0}
 C {lab_pin.sym} 20 0 0 1 {name=l37 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 200 0 0 {name=MSO_T0 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 200 0 0 {name=MSO_T0 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 230 0 1 {name=l38 lab=OUT}
 C {lab_pin.sym} -170 200 0 0 {name=l39 lab=gate_out_T0}
 C {lab_pin.sym} -130 170 0 1 {name=l40 lab=drain_T0}
 C {lab_pin.sym} -130 200 0 1 {name=l41 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} -90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MSD_T0 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} -90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MSD_T0 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 230 0 1 {name=l42 lab=DUMP}
 C {lab_pin.sym} 130 200 0 0 {name=l43 lab=gate_dump_T0}
 C {lab_pin.sym} 170 170 0 1 {name=l44 lab=drain_T0}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 680 0 0 0 {name=l73 lab=VCAS}
 C {lab_pin.sym} 720 -30 0 1 {name=l74 lab=X1}
 C {lab_pin.sym} 720 0 0 1 {name=l75 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 200 0 0 {name=MSO_T1 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 200 0 0 {name=MSO_T1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 230 0 1 {name=l76 lab=OUT}
 C {lab_pin.sym} 530 200 0 0 {name=l77 lab=gate_out_T1}
 C {lab_pin.sym} 570 170 0 1 {name=l78 lab=drain_T1}
 C {lab_pin.sym} 570 200 0 1 {name=l79 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 610 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MSD_T1 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 610 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MSD_T1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 230 0 1 {name=l80 lab=DUMP}
 C {lab_pin.sym} 830 200 0 0 {name=l81 lab=gate_dump_T1}
 C {lab_pin.sym} 870 170 0 1 {name=l82 lab=drain_T1}
@@ -159,13 +159,13 @@ C {lab_pin.sym} 1380 0 0 0 {name=l111 lab=VCAS}
 C {lab_pin.sym} 1420 -30 0 1 {name=l112 lab=X2}
 C {lab_pin.sym} 1420 0 0 1 {name=l113 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 1460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MSO_T2 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MSO_T2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 230 0 1 {name=l114 lab=OUT}
 C {lab_pin.sym} 1230 200 0 0 {name=l115 lab=gate_out_T2}
 C {lab_pin.sym} 1270 170 0 1 {name=l116 lab=drain_T2}
 C {lab_pin.sym} 1270 200 0 1 {name=l117 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 1310 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MSD_T2 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 1310 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MSD_T2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 230 0 1 {name=l118 lab=DUMP}
 C {lab_pin.sym} 1530 200 0 0 {name=l119 lab=gate_dump_T2}
 C {lab_pin.sym} 1570 170 0 1 {name=l120 lab=drain_T2}
@@ -217,13 +217,13 @@ C {lab_pin.sym} 2080 0 0 0 {name=l149 lab=VCAS}
 C {lab_pin.sym} 2120 -30 0 1 {name=l150 lab=X3}
 C {lab_pin.sym} 2120 0 0 1 {name=l151 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 2160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 200 0 0 {name=MSO_T3 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 200 0 0 {name=MSO_T3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1970 230 0 1 {name=l152 lab=OUT}
 C {lab_pin.sym} 1930 200 0 0 {name=l153 lab=gate_out_T3}
 C {lab_pin.sym} 1970 170 0 1 {name=l154 lab=drain_T3}
 C {lab_pin.sym} 1970 200 0 1 {name=l155 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 2010 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 200 0 0 {name=MSD_T3 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 2010 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 200 0 0 {name=MSD_T3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 230 0 1 {name=l156 lab=DUMP}
 C {lab_pin.sym} 2230 200 0 0 {name=l157 lab=gate_dump_T3}
 C {lab_pin.sym} 2270 170 0 1 {name=l158 lab=drain_T3}
@@ -275,13 +275,13 @@ C {lab_pin.sym} 2780 0 0 0 {name=l187 lab=VCAS}
 C {lab_pin.sym} 2820 -30 0 1 {name=l188 lab=X4}
 C {lab_pin.sym} 2820 0 0 1 {name=l189 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 2860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 200 0 0 {name=MSO_T4 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 200 0 0 {name=MSO_T4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2670 230 0 1 {name=l190 lab=OUT}
 C {lab_pin.sym} 2630 200 0 0 {name=l191 lab=gate_out_T4}
 C {lab_pin.sym} 2670 170 0 1 {name=l192 lab=drain_T4}
 C {lab_pin.sym} 2670 200 0 1 {name=l193 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 2710 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 200 0 0 {name=MSD_T4 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 2710 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 200 0 0 {name=MSD_T4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 230 0 1 {name=l194 lab=DUMP}
 C {lab_pin.sym} 2930 200 0 0 {name=l195 lab=gate_dump_T4}
 C {lab_pin.sym} 2970 170 0 1 {name=l196 lab=drain_T4}
@@ -333,13 +333,13 @@ C {lab_pin.sym} 3480 0 0 0 {name=l225 lab=VCAS}
 C {lab_pin.sym} 3520 -30 0 1 {name=l226 lab=X5}
 C {lab_pin.sym} 3520 0 0 1 {name=l227 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 3560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3350 200 0 0 {name=MSO_T5 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3350 200 0 0 {name=MSO_T5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3370 230 0 1 {name=l228 lab=OUT}
 C {lab_pin.sym} 3330 200 0 0 {name=l229 lab=gate_out_T5}
 C {lab_pin.sym} 3370 170 0 1 {name=l230 lab=drain_T5}
 C {lab_pin.sym} 3370 200 0 1 {name=l231 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 3410 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 200 0 0 {name=MSD_T5 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 3410 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 200 0 0 {name=MSD_T5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3670 230 0 1 {name=l232 lab=DUMP}
 C {lab_pin.sym} 3630 200 0 0 {name=l233 lab=gate_dump_T5}
 C {lab_pin.sym} 3670 170 0 1 {name=l234 lab=drain_T5}
@@ -391,13 +391,13 @@ C {lab_pin.sym} 4180 0 0 0 {name=l263 lab=VCAS}
 C {lab_pin.sym} 4220 -30 0 1 {name=l264 lab=X6}
 C {lab_pin.sym} 4220 0 0 1 {name=l265 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 4260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4050 200 0 0 {name=MSO_T6 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4050 200 0 0 {name=MSO_T6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4070 230 0 1 {name=l266 lab=OUT}
 C {lab_pin.sym} 4030 200 0 0 {name=l267 lab=gate_out_T6}
 C {lab_pin.sym} 4070 170 0 1 {name=l268 lab=drain_T6}
 C {lab_pin.sym} 4070 200 0 1 {name=l269 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 4110 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4350 200 0 0 {name=MSD_T6 l=0.3u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 4110 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4350 200 0 0 {name=MSD_T6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4370 230 0 1 {name=l270 lab=DUMP}
 C {lab_pin.sym} 4330 200 0 0 {name=l271 lab=gate_dump_T6}
 C {lab_pin.sym} 4370 170 0 1 {name=l272 lab=drain_T6}
@@ -449,13 +449,13 @@ C {lab_pin.sym} 4880 0 0 0 {name=l301 lab=VCAS}
 C {lab_pin.sym} 4920 -30 0 1 {name=l302 lab=X7}
 C {lab_pin.sym} 4920 0 0 1 {name=l303 lab=VDD}
 T {16 LSB x 6u, L 1u, weak inversion, low DIBL} 4960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4750 200 0 0 {name=MSO_B16 l=0.3u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4750 200 0 0 {name=MSO_B16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4770 230 0 1 {name=l304 lab=OUT}
 C {lab_pin.sym} 4730 200 0 0 {name=l305 lab=gate_out_B16}
 C {lab_pin.sym} 4770 170 0 1 {name=l306 lab=drain_B16}
 C {lab_pin.sym} 4770 200 0 1 {name=l307 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 4810 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5050 200 0 0 {name=MSD_B16 l=0.3u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 4810 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5050 200 0 0 {name=MSD_B16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5070 230 0 1 {name=l308 lab=DUMP}
 C {lab_pin.sym} 5030 200 0 0 {name=l309 lab=gate_dump_B16}
 C {lab_pin.sym} 5070 170 0 1 {name=l310 lab=drain_B16}
@@ -507,13 +507,13 @@ C {lab_pin.sym} 5580 0 0 0 {name=l339 lab=VCAS}
 C {lab_pin.sym} 5620 -30 0 1 {name=l340 lab=X8}
 C {lab_pin.sym} 5620 0 0 1 {name=l341 lab=VDD}
 T {8 LSB x 6u, L 1u, weak inversion, low DIBL} 5660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5450 200 0 0 {name=MSO_L3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 200 0 0 {name=MSO_L3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5470 230 0 1 {name=l342 lab=OUT}
 C {lab_pin.sym} 5430 200 0 0 {name=l343 lab=gate_out_L3}
 C {lab_pin.sym} 5470 170 0 1 {name=l344 lab=drain_L3}
 C {lab_pin.sym} 5470 200 0 1 {name=l345 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 5510 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5750 200 0 0 {name=MSD_L3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 5510 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5750 200 0 0 {name=MSD_L3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5770 230 0 1 {name=l346 lab=DUMP}
 C {lab_pin.sym} 5730 200 0 0 {name=l347 lab=gate_dump_L3}
 C {lab_pin.sym} 5770 170 0 1 {name=l348 lab=drain_L3}
@@ -565,13 +565,13 @@ C {lab_pin.sym} 6280 0 0 0 {name=l377 lab=VCAS}
 C {lab_pin.sym} 6320 -30 0 1 {name=l378 lab=X9}
 C {lab_pin.sym} 6320 0 0 1 {name=l379 lab=VDD}
 T {4 LSB x 6u, L 1u, weak inversion, low DIBL} 6360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6150 200 0 0 {name=MSO_L2 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6150 200 0 0 {name=MSO_L2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6170 230 0 1 {name=l380 lab=OUT}
 C {lab_pin.sym} 6130 200 0 0 {name=l381 lab=gate_out_L2}
 C {lab_pin.sym} 6170 170 0 1 {name=l382 lab=drain_L2}
 C {lab_pin.sym} 6170 200 0 1 {name=l383 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 6210 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6450 200 0 0 {name=MSD_L2 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 6210 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6450 200 0 0 {name=MSD_L2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6470 230 0 1 {name=l384 lab=DUMP}
 C {lab_pin.sym} 6430 200 0 0 {name=l385 lab=gate_dump_L2}
 C {lab_pin.sym} 6470 170 0 1 {name=l386 lab=drain_L2}
@@ -623,13 +623,13 @@ C {lab_pin.sym} 6980 0 0 0 {name=l415 lab=VCAS}
 C {lab_pin.sym} 7020 -30 0 1 {name=l416 lab=X10}
 C {lab_pin.sym} 7020 0 0 1 {name=l417 lab=VDD}
 T {2 LSB x 6u, L 1u, weak inversion, low DIBL} 7060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6850 200 0 0 {name=MSO_L1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6850 200 0 0 {name=MSO_L1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6870 230 0 1 {name=l418 lab=OUT}
 C {lab_pin.sym} 6830 200 0 0 {name=l419 lab=gate_out_L1}
 C {lab_pin.sym} 6870 170 0 1 {name=l420 lab=drain_L1}
 C {lab_pin.sym} 6870 200 0 1 {name=l421 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 6910 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7150 200 0 0 {name=MSD_L1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 6910 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7150 200 0 0 {name=MSD_L1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7170 230 0 1 {name=l422 lab=DUMP}
 C {lab_pin.sym} 7130 200 0 0 {name=l423 lab=gate_dump_L1}
 C {lab_pin.sym} 7170 170 0 1 {name=l424 lab=drain_L1}
@@ -681,13 +681,13 @@ C {lab_pin.sym} 7680 0 0 0 {name=l453 lab=VCAS}
 C {lab_pin.sym} 7720 -30 0 1 {name=l454 lab=X11}
 C {lab_pin.sym} 7720 0 0 1 {name=l455 lab=VDD}
 T {1 LSB x 6u, L 1u, weak inversion, low DIBL} 7760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7550 200 0 0 {name=MSO_L0 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7550 200 0 0 {name=MSO_L0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7570 230 0 1 {name=l456 lab=OUT}
 C {lab_pin.sym} 7530 200 0 0 {name=l457 lab=gate_out_L0}
 C {lab_pin.sym} 7570 170 0 1 {name=l458 lab=drain_L0}
 C {lab_pin.sym} 7570 200 0 1 {name=l459 lab=VDD}
-T {4u per LSB, drop under 1 mV at OUT = VDD - 0.4 V} 7610 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7850 200 0 0 {name=MSD_L0 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP} 7610 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7850 200 0 0 {name=MSD_L0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7870 230 0 1 {name=l460 lab=DUMP}
 C {lab_pin.sym} 7830 200 0 0 {name=l461 lab=gate_dump_L0}
 C {lab_pin.sym} 7870 170 0 1 {name=l462 lab=drain_L0}
@@ -739,7 +739,7 @@ C {lab_pin.sym} 8380 0 0 0 {name=l491 lab=VCAS}
 C {lab_pin.sym} 8420 -30 0 1 {name=l492 lab=X12}
 C {lab_pin.sym} 8420 0 0 1 {name=l493 lab=VDD}
 T {1 LSB x 6u, L 1u, weak inversion, low DIBL} 8460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8400 200 0 0 {name=MSD_LT l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 200 0 0 {name=MSD_LT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 230 0 1 {name=l494 lab=SINK}
 C {lab_pin.sym} 8380 200 0 0 {name=l495 lab=VSS}
 C {lab_pin.sym} 8420 170 0 1 {name=l496 lab=drain_LT}
