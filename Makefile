@@ -64,6 +64,11 @@ crossings: all
 	signoff sim $(RECORDS) linearity linearity_out stability comparator system \
 	  --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
+# The staircase against DC operating points at ten carry codes, two corners at a time.
+.PHONY: dc_check
+dc_check: all
+	signoff sim $(RECORDS) dc_check --corner tt,slow,slow_hot,fast --samples 0 -j 2 --out build/sim/dc_check
+
 # The model draws its sigmas from the model bench over 40 samples, then runs 1,000 samples.
 model_records: all
 	signoff sim $(RECORDS) model --corner slow,fast --samples 40 --out build/sim/model_samples
