@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "bietra_logic" / "base"
 CORNERS = ("slow", "fast")
+ACTIVITIES = ("normal", "search")
 
 # Violations are counted from three reports written after routing:
 #   logs/.../5_2_route.json   the detailed router's DRC errors after its last
@@ -33,6 +34,9 @@ CHIP_LEVEL_RULES = frozenset(
 
 # OpenSTA gives an unconstrained design a slack of 1e30.
 SLACK_BOUND_NS = 1e6
+
+POWER_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+SUPPLY_V = 1.2  # the typical Liberty's voltage, for the current
 
 
 class ReportError(Exception):
@@ -115,6 +119,46 @@ def worst_slack(reports):
     return min(min(corner_slacks(reports[corner], corner)) for corner in CORNERS)
 
 
+# POWER
+def logic_power(path, activity):
+    """Total power in W of flow/power.tcl's report for one activity set."""
+    try:
+        record = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("power"), dict):
+        raise ReportError(f"{path} holds no power report")
+    if record.get("activity") != activity:
+        raise ReportError(f"{path} is not the {activity} activity's report")
+    if record.get("liberty") != POWER_LIBERTY:
+        raise ReportError(f"{path} is at {record.get('liberty')}, not {POWER_LIBERTY}")
+
+    # A clock that was never read leaves the clock group at zero.
+    totals = {}
+    for group in ("Clock", "Total"):
+        value = record["power"].get(group)
+        value = value.get("total") if isinstance(value, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(f"{path} has no total for {group}")
+        if value <= 0:
+            raise ReportError(f"{path}: {group} power is {value}")
+        totals[group] = value
+    return totals["Total"]
+
+
+def power_figures(reports):
+    missing = [activity for activity in ACTIVITIES if activity not in reports]
+    if missing:
+        raise ReportError(f"no power report for {', '.join(missing)}")
+    figures = {}
+    for activity in ACTIVITIES:
+        power = logic_power(reports[activity], activity)
+        suffix = "" if activity == "normal" else f"_{activity}"
+        figures[f"logic_power{suffix}_uw"] = power * 1e6
+        figures[f"logic_current{suffix}_ua"] = power / SUPPLY_V * 1e6
+    return figures
+
+
 # FLOW
 def run_flow():
     WORK.mkdir(parents=True, exist_ok=True)
@@ -136,6 +180,7 @@ def main(arguments=None):
     parser.add_argument("--route-metrics", type=Path, default=ROUTE_METRICS)
     parser.add_argument("--drc", type=Path, default=DRC_DATABASE)
     parser.add_argument("--timing", action="append", default=[], metavar="CORNER=REPORT")
+    parser.add_argument("--power", action="append", default=[], metavar="ACTIVITY=REPORT")
     options = parser.parse_args(arguments)
 
     try:
@@ -148,12 +193,22 @@ def main(arguments=None):
                     raise ReportError(f"--timing {entry}: expected slow=PATH or fast=PATH")
                 reports[corner] = Path(path)
 
+        power_reports = {activity: WORK / "power" / f"{activity}.json" for activity in ACTIVITIES}
+        if options.power:
+            power_reports = {}
+            for entry in options.power:
+                activity, _, path = entry.partition("=")
+                if activity not in ACTIVITIES or not path:
+                    raise ReportError(f"--power {entry}: expected normal=PATH or search=PATH")
+                power_reports[activity] = Path(path)
+
         if not options.no_flow:
             run_flow()
 
         violations = route_violations(options.route_metrics)
         counted, waived = klayout_violations(options.drc)
         slack = worst_slack(reports)
+        power = power_figures(power_reports)
     except ReportError as error:
         print(f"error: {error}")
         return 1
@@ -162,6 +217,8 @@ def main(arguments=None):
         print(f"note: {waived} global density items left to the chip's fill")
     print(f"violations = {violations + counted}")
     print(f"worst_slack_ns = {slack:.4f}")
+    for name, value in power.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -10,8 +10,8 @@ platform=$FLOW_HOME/platforms/ihp-sg13g2
 # FRESH RUN
 # The flow's make rules do not see edits to config.mk or the Tcl hooks, so
 # every run starts from the RTL.
-rm -rf "$work"/{logs,objects,reports,results,timing}
-mkdir -p "$work/timing"
+rm -rf "$work"/{logs,objects,reports,results,timing,power}
+mkdir -p "$work/timing" "$work/power"
 cd "$work"
 
 # STOCK FLOW
@@ -38,4 +38,18 @@ for corner in slow fast; do
     openroad -no_init -no_splash -threads 2 -exit "$root/flow/timing.tcl" \
     > "$work/timing/$corner.log" 2>&1 \
     || { echo "error: timing at $corner failed, see $work/timing/$corner.log"; exit 1; }
+done
+
+# POWER AFTER ROUTING
+# Typical Liberty (1.2 V, 25 C), once for normal use and once for the trim search.
+for activity in normal search; do
+  PLATFORM_DIR=$platform \
+  RESULTS_DIR=$work/results/ihp-sg13g2/bietra_logic/base \
+  BIETRA_SDC=$root/flow/bietra_logic.sdc \
+  BIETRA_ACTIVITY=$activity \
+  BIETRA_LIBERTY=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+  BIETRA_REPORT=$work/power/$activity.json \
+    openroad -no_init -no_splash -threads 2 -exit "$root/flow/power.tcl" \
+    > "$work/power/$activity.log" 2>&1 \
+    || { echo "error: power for $activity failed, see $work/power/$activity.log"; exit 1; }
 done

@@ -15,12 +15,17 @@ def case(name):
     return str(CASES / name)
 
 
-def run(route="route_metrics.json", drc="drc.lyrdb", slow="slow.rpt", fast="fast.rpt"):
+def run(route="route_metrics.json", drc="drc.lyrdb", slow="slow.rpt", fast="fast.rpt",
+        normal="power_normal.json", search="power_search.json"):
     arguments = ["--no-flow", "--route-metrics", case(route), "--drc", case(drc)]
     if slow:
         arguments += ["--timing", f"slow={case(slow)}"]
     if fast:
         arguments += ["--timing", f"fast={case(fast)}"]
+    if normal:
+        arguments += ["--power", f"normal={case(normal)}"]
+    if search:
+        arguments += ["--power", f"search={case(search)}"]
     result = subprocess.run(
         [sys.executable, str(ROOT / "flow" / "flow_bench.py"), *arguments],
         capture_output=True,
@@ -43,7 +48,8 @@ def test_known_reports_give_known_figures():
     assert code == 0 and not errors
     assert figures["violations"] == 6
     assert figures["worst_slack_ns"] == pytest.approx(0.1193, abs=1e-6)
-    assert set(figures) == {"violations", "worst_slack_ns"}
+    assert set(figures) == {"violations", "worst_slack_ns", "logic_power_uw", "logic_current_ua",
+                            "logic_power_search_uw", "logic_current_search_ua"}
 
 
 def test_last_antenna_check_counts():
@@ -80,6 +86,21 @@ def test_corner_slacks_keep_setup_and_hold():
     assert flow_bench.corner_slacks(case("fast.rpt"), "fast") == pytest.approx([299.4480, 0.1193])
 
 
+# LOGIC POWER
+def test_power_reports_give_known_figures():
+    code, figures, _ = run()
+    assert code == 0
+    assert figures["logic_power_uw"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["logic_current_ua"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["logic_power_search_uw"] == pytest.approx(4.8, abs=1e-6)
+    assert figures["logic_current_search_ua"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_power_reader_takes_the_total():
+    assert flow_bench.logic_power(case("power_normal.json"), "normal") == pytest.approx(3.0e-6, rel=1e-9)
+    assert flow_bench.logic_power(case("power_search.json"), "search") == pytest.approx(4.8e-6, rel=1e-9)
+
+
 # MISSING AND GARBLED REPORTS
 @pytest.mark.parametrize(
     "reports",
@@ -94,6 +115,13 @@ def test_corner_slacks_keep_setup_and_hold():
         {"slow": "fast.rpt"},
         {"fast": None},
         {"fast": "fast_unconstrained.rpt"},
+        {"normal": "no_such.json"},
+        {"normal": None},
+        {"normal": "power_search.json"},
+        {"normal": "power_slow_liberty.json"},
+        {"normal": "power_no_clock.json"},
+        {"search": "power_truncated.json"},
+        {"search": "route_metrics.json"},
     ],
 )
 def test_bad_report_fails(reports):
