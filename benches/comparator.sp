@@ -54,6 +54,7 @@ save v(xdut.cmp) v(xdut.vcm) v(cmpo) i(vprobe) i(viref)
 + @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
 + @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint]
 + @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids] @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint]
++ @n.xdut.xcells.xmselcp.nsg13_lv_pmos[ids] @n.xdut.xcells.xmselcp.nsg13_lv_pmos[sdint]
 + @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[ids]
 + @n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids]
 
@@ -111,14 +112,16 @@ let clamp_sum = 0
 let vcm_level = 0
 let reference = 0
 op
-let const.dac = @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint] * @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids]
+let const.dac = @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint] * @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids] - @n.xdut.xcells.xmselcp.nsg13_lv_pmos[sdint] * @n.xdut.xcells.xmselcp.nsg13_lv_pmos[ids]
 let const.sink = @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[ids]
 let const.clamp_net = @n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids]
 let const.clamp_sum = abs(@n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids])
 let const.vcm_level = v(xdut.vcm)
 let const.reference = i(viref)
 setplot const
-echo "dac $&dac A, sink $&sink A, clamp net $&clamp_net A, clamp sum $&clamp_sum A"
+let const.switch_current = @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids]
+setplot const
+echo "dac $&dac A, sink $&sink A, clamp net $&clamp_net A, clamp sum $&clamp_sum A, reset switch $&switch_current A"
 
 * BISECTION OVER THE PROBE, 10 STEPS OVER 0 TO 2 UA
 * pass 0: nominal, pass 1: +10 mV on latch input XMPI1, pass 2: -10 mV

@@ -55,11 +55,12 @@ xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 .ic v(xdut.cal)={vdd} v(xdut.crst)={vdd} v(xdut.trim5)={vdd}
 
 * MID-TRIM FULL SCALE
-* From 17.6 us the bench pulls the trim lines to t = 32 through 10 Ohm against
+* From 17.6 us the bench pulls the trim lines to t = 32 through 30 Ohm against
 * the bridges' 1 kOhm, so the same sample gives its untrimmed full scale at
-* code 255 in normal mode.
+* code 255 in normal mode. The pull comes on over about 10 ns: a 1 ns step
+* from 31 to 32, which flips every line, stopped the transient at slow.
 .param t_force = 17.6u
-.func force(moment) {min(max((moment - t_force) / 1n, 0), 1) / 10}
+.func force(moment) {(1 + tanh((moment - t_force) / 5n)) / 60}
 b_force_trim5 xdut.trim5 0 i = force(time) * (v(xdut.trim5) - {vdd})
 b_force_trim4 xdut.trim4 0 i = force(time) * v(xdut.trim4)
 b_force_trim3 xdut.trim3 0 i = force(time) * v(xdut.trim3)

@@ -49,31 +49,34 @@ T {reset gate, 16
 uA at a few mV} 790 1080 0 0 0.2 0.2 {}
 T {reset gate, PMOS
 half} 1110 1080 0 0 0.2 0.2 {}
-T {tail 30 uA, wide for
-headroom at 1.08 V} 1450 1080 0 0 0.2 0.2 {}
+T {tail 16 uA: with the 2 pF on
+CMP it sets the clamp loop's
+crossover near 50 MHz} 1450 1080 0 0 0.2 0.2 {}
 T {pair in weak inversion for gain} 1300 1310 0 0 0.2 0.2 {}
 T {pair,
 threshold
 side} 1540 1290 0 0 0.2 0.2 {}
 T {diode takes the excess, L
 as the clamp} 1500 1470 0 0 0.2 0.2 {}
-T {12 uA: off until the pair passes
+T {6 uA: off until the pair passes
 40%, short to hold GU low, 1u
 fingers as the diode} 1740 1470 0 0 0.2 0.2 {}
 T {4x the diode at minimum L:
 lv NMOS at L 0.13u leaks a
 tenth of L 0.5u at ff, 85 C} 1980 1470 0 0 0.2 0.2 {}
-T {PMOS diode} 2350 1080 0 0 0.2 0.2 {}
-T {4x the diode, 8x in all} 2590 1080 0 0 0.2 0.2 {}
-T {tail 30 uA, wide for
-headroom at 1.08 V} 2930 1080 0 0 0.2 0.2 {}
-T {2x copy to the PMOS side} 2300 1470 0 0 0.2 0.2 {}
-T {12 uA: off until the pair passes
+T {PMOS diode, short and light on GP} 2350 1080 0 0 0.2 0.2 {}
+T {6x the diode} 2590 1080 0 0 0.2 0.2 {}
+T {tail 16 uA: with the 2 pF on
+CMP it sets the clamp loop's
+crossover near 50 MHz} 2930 1080 0 0 0.2 0.2 {}
+T {copy to the PMOS side} 2300 1470 0 0 0.2 0.2 {}
+T {6 uA: off until the pair passes
 40%, short to hold GL low, 1u
 fingers as the diode} 2540 1470 0 0 0.2 0.2 {}
 T {diode takes the excess, L
 as the copy} 2780 1470 0 0 0.2 0.2 {}
-T {pair in weak inversion for gain} 2780 1310 0 0 0.2 0.2 {}
+T {short pair: light on GL, whose
+pole is the lower loop's first} 2780 1310 0 0 0.2 0.2 {}
 T {pair,
 threshold
 side} 3020 1290 0 0 0.2 0.2 {}
@@ -469,20 +472,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 340 2230 0 0 {name=MNBL l=0.5u w=2u ng=2 m=1 mode
 C {sg13g2_pr/rppd.sym} 720 2020 0 0 {name=RSHH w=1e-6 l=106e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 720 2110 0 0 {name=RSHL w=1e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2230 0 0 {name=MNSL l=9u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1100 0 0 {name=MPTU l=2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1270 0 0 {name=MPU1 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1270 0 1 {name=MPU2 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1430 0 0 {name=MNLU l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1100 0 0 {name=MPTU l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1270 0 0 {name=MPU1 l=0.5u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1270 0 1 {name=MPU2 l=0.5u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1430 0 0 {name=MNLU l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1430 0 0 {name=MNDU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1430 0 0 {name=MNCU l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 1100 0 0 {name=MPTL l=2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 1270 0 0 {name=MPL1 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 1270 0 1 {name=MPL2 l=0.5u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1430 0 0 {name=MNLL l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 1100 0 0 {name=MPTL l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 1270 0 0 {name=MPL1 l=0.25u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 1270 0 1 {name=MPL2 l=0.25u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1430 0 0 {name=MNLL l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2740 1430 0 0 {name=MNDL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1430 0 1 {name=MNML l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1100 0 0 {name=MPDP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1100 0 0 {name=MPCL l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1430 0 1 {name=MNML l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1100 0 0 {name=MPDP l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1100 0 0 {name=MPCL l=0.25u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 1100 0 0 {name=MPLT l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3940 1270 0 1 {name=MPI1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3660 1270 0 0 {name=MPI2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

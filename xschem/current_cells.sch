@@ -762,13 +762,13 @@ C {lab_pin.sym} 320 1130 0 1 {name=l506 lab=cal_buf}
 C {lab_pin.sym} 280 1100 0 0 {name=l507 lab=cal_n}
 C {lab_pin.sym} 320 1070 0 1 {name=l508 lab=VDD}
 C {lab_pin.sym} 320 1100 0 1 {name=l509 lab=VDD}
-T {drives the three select gates} 360 1080 0 0 0.2 0.2 {}
+T {drives the four select gates} 360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MCBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l510 lab=cal_buf}
 C {lab_pin.sym} 280 1200 0 0 {name=l511 lab=cal_n}
 C {lab_pin.sym} 320 1230 0 1 {name=l512 lab=VSS}
 C {lab_pin.sym} 320 1200 0 1 {name=l513 lab=VSS}
-T {drives the three select gates} 360 1180 0 0 0.2 0.2 {}
+T {drives the four select gates} 360 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MSELLN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l514 lab=DUMP}
 C {lab_pin.sym} 580 1100 0 0 {name=l515 lab=cal_n}
@@ -786,7 +786,15 @@ C {lab_pin.sym} 920 1070 0 1 {name=l518 lab=DUMP}
 C {lab_pin.sym} 880 1100 0 0 {name=l519 lab=cal_buf}
 C {lab_pin.sym} 920 1130 0 1 {name=l520 lab=CMP}
 C {lab_pin.sym} 920 1100 0 1 {name=l521 lab=VSS}
-T {wide, body effect at cold ss} 960 1080 0 0 0.2 0.2 {}
+T {NMOS half: passes CMP below VCM} 960 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MSELCP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l600 lab=CMP}
+C {lab_pin.sym} 880 1300 0 0 {name=l601 lab=cal_n}
+C {lab_pin.sym} 920 1330 0 1 {name=l602 lab=DUMP}
+C {lab_pin.sym} 920 1300 0 1 {name=l603 lab=VDD}
+T {PMOS half: at cold ss the NMOS alone
+stops passing 70 mV above VCM, and
+the dump-side cascodes then collapse} 960 1280 0 0 0.2 0.2 {}
 C {capa.sym} -200 1100 0 0 {name=CWCAL m=1 value=20f}
 C {lab_pin.sym} -200 1070 0 0 {name=l522 lab=CAL}
 C {lab_pin.sym} -200 1130 0 0 {name=l523 lab=VSS}
