@@ -65,8 +65,11 @@ crossings: all
 	  --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
 # The model draws its sigmas from the model bench over 40 samples, then runs 1,000 samples.
+# JOBS bounds the signoff sims that run at once.
+JOBS ?= 2
+
 model_records: all
-	signoff sim $(RECORDS) model --corner slow,fast --samples 40 --out build/sim/model_samples
+	signoff sim $(RECORDS) model --corner slow,fast --samples 40 -j $(JOBS) --out build/sim/model_samples
 	$(PYTHON) tools/model_records.py build/sim/model_samples doc/model_records.md
 
 # DATASHEET PLOTS
@@ -74,12 +77,12 @@ PLOTS := build/sim/plots
 PLOT := $(PYTHON) tools/plot_datasheet.py
 
 plots: all
-	signoff sim $(CONFIG) model --corner tt,slow,slow_hot,fast --samples 0 --out $(PLOTS)/model
-	signoff sim $(CONFIG) stability --corner slow --samples 0 --out $(PLOTS)/stability
+	signoff sim $(CONFIG) model --corner tt,slow,slow_hot,fast --samples 0 -j $(JOBS) --out $(PLOTS)/model
+	signoff sim $(CONFIG) stability --corner slow --samples 0 -j $(JOBS) --out $(PLOTS)/stability
 	$(PLOT) linearity doc/datasheet_linearity.png $(PLOTS)/model/spec/model/slow \
 	  --title "DNL and INL at slow, schematic with extracted array, and model"
 	$(PLOT) compliance doc/datasheet_compliance.png $(addprefix $(PLOTS)/model/spec/model/,tt slow slow_hot fast) \
-	  --title "Full scale against V(OUT), code 255, schematic with extracted array"
+	  --title "Full scale against V(OUT), code 255, model with block-run parameters"
 	$(PLOT) loops doc/datasheet_loops.png $(PLOTS)/stability/spec/stability/slow_cload_5e-12 \
 	  --title "Loop gains at slow, 5 pF on OUT"
 

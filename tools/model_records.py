@@ -3,25 +3,27 @@
 
 import argparse
 import datetime
-import math
 import re
+import shutil
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import icarus  # noqa: E402
 import linearity  # noqa: E402
 
-SOURCES = ["benches/model_records.sv", "model/bietra_model.sv", "rtl/bietra_logic.sv",
-           "rtl/bus_latch.sv", "rtl/thermometer_decoder.sv", "rtl/trim_search.sv"]
-RELATIVE = {"SIGMA_L0": ["WEIGHT_L0"], "SIGMA_L1": ["WEIGHT_L1"], "SIGMA_L2": ["WEIGHT_L2"],
-            "SIGMA_L3": ["WEIGHT_L3"], "SIGMA_B16": ["WEIGHT_B16"],
-            "SIGMA_T": [f"WEIGHT_T{segment}" for segment in range(7)],
+SOURCES = ["model/benches/model_records.sv", "model/benches/next_stage.sv", "model/bietra_model.sv",
+           "rtl/bietra_logic.sv", "rtl/bus_latch.sv", "rtl/thermometer_decoder.sv", "rtl/trim_search.sv"]
+CHARACTERISTICS = "model_characteristics.dat"
+RELATIVE = {"SIGMA_T": [f"WEIGHT_T{segment}" for segment in range(7)],
+            **{f"SIGMA_{name}": [f"WEIGHT_{name}"] for name in ("B16", "L3", "L2", "L1", "L0", "LT")},
+            "SIGMA_LEG_FIXED": ["LEG_FIXED"],
             **{f"SIGMA_LEG_{bit}": [f"LEG_{bit}"] for bit in range(6)},
-            "SIGMA_SINK": ["SINK_RATIO"]}
-PARAMETER = re.compile(r"^\s*defparam model_bench\.(?:model\.)?(\w+) = (\S+);$")
+            "SIGMA_SINK": ["SINK_RATIO"],
+            "SIGMA_MIRROR": ["MIRROR_RATIO"]}
+PARAMETER = re.compile(r"^\s*defparam model_bench\.(model|load)\.(\w+) = ([^\"\s]+);$")
 
 
 class RecordError(Exception):
@@ -29,20 +31,23 @@ class RecordError(Exception):
 
 
 def read_parameters(folder):
+    """The model's and the next stage's parameters that the model bench wrote in folder."""
     path = folder / "model_parameters.sv"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}")
-    values = {}
+    values = {"model": {}, "load": {}}
     for line in lines:
-        if "sweep_model" in line:
-            continue
         if match := PARAMETER.match(line):
-            values[match.group(1)] = float(match.group(2))
-    if "WEIGHT_T6" not in values or "K_LOAD" not in values:
+            scope, name, text = match.groups()
+            try:
+                values[scope][name] = float(text)
+            except ValueError:
+                raise RecordError(f"{path}: {name} = {text} is not a number")
+    if "WEIGHT_LT" not in values["model"] or "SPECIFIC" not in values["load"]:
         raise RecordError(f"{path} lacks the model's parameters")
-    return values
+    return values["model"], values["load"]
 
 
 def read_agreement(folder):
@@ -54,36 +59,37 @@ def read_agreement(folder):
 
 
 def sigmas(nominal, samples):
+    """Relative spread of each drawn parameter over the samples, pooled over the segments."""
     result = {}
     for sigma, names in RELATIVE.items():
         deviations = [sample[name] / nominal[name] - 1 for sample in samples for name in names]
         result[sigma] = statistics.pstdev(deviations)
-    result["SIGMA_GAIN"] = statistics.pstdev([sample["GAIN_ERROR"] for sample in samples])
     return result
 
 
-def run_records(folder, nominal, sigma, count, seed):
+def run_records(folder, nominal, load, characteristics, sigma, count, seed):
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["module record_parameters;"]
+    shutil.copyfile(characteristics, folder / CHARACTERISTICS)
+    lines = ["`timescale 1ns / 1ps", "", "module record_parameters;"]
     for name, value in nominal.items():
-        scope = "model_records" if name in ("V_LOAD", "K_LOAD") else "model_records.model"
-        lines.append(f"  defparam {scope}.{name} = {value:.12g};")
+        lines.append(f"  defparam model_records.model.{name} = {value:.12g};")
+    lines.append(f'  defparam model_records.model.CHARACTERISTICS = "{CHARACTERISTICS}";')
+    for name, value in load.items():
+        lines.append(f"  defparam model_records.load.{name} = {value:.12g};")
     for name, value in sigma.items():
         lines.append(f"  defparam model_records.{name} = {value:.12g};")
     lines += [f"  defparam model_records.SAMPLES = {count};", f"  defparam model_records.SEED = {seed};",
               "endmodule"]
     (folder / "record_parameters.sv").write_text("\n".join(lines) + "\n")
 
-    sources = [str(ROOT / source) for source in SOURCES] + ["record_parameters.sv"]
-    for command in (["iverilog", "-g2012", "-s", "model_records", "-s", "record_parameters", "-o",
-                     "records.vvp", *sources], ["vvp", "-n", "records.vvp"]):
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / f"{command[0]}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"^error:", done.stdout, re.MULTILINE):
-            raise RecordError(f"{command[0]} failed; see {folder / (command[0] + '.log')}")
+    try:
+        _, output = icarus.simulate(folder, "model_records", ["model_records", "record_parameters"], SOURCES,
+                                    local=["record_parameters.sv"])
+    except icarus.IcarusError as error:
+        raise RecordError(str(error))
 
     trims = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         if match := re.match(r"^sample (\d+) trim (\d+) fs_error_pct (\S+)$", line):
             trims[int(match.group(1))] = (int(match.group(2)), float(match.group(3)))
     if len(trims) != count:
@@ -118,26 +124,33 @@ def main(argv=None):
     report = [
         "# Model mismatch record",
         "",
-        f"Made by `make model_records` on {datetime.date.today().isoformat()}: "
+        f"Generated by `make model_records` on {datetime.date.today().isoformat()}: "
         f"`tools/model_records.py {args.runs} {args.record} --corners {args.corners} "
-        f"--samples {args.samples} --seed {args.seed}`.",
-        "The sigmas come from the model bench's block runs over the fixed-seed mismatch samples of signoff "
+        f"--samples {args.samples} --seed {args.seed}`. Do not edit it by hand.",
+        "",
+        "The sigmas come from the model bench's block decks over the fixed-seed mismatch samples of signoff "
         "(`signoff sim benches/crossings.toml model --samples 40`). The model then draws "
         f"{args.samples} samples with them at each corner, runs the trim search of the RTL and all 256 codes "
-        "into the next stage, and the project's extractor gives DNL and INL. The comparator offset is not drawn.",
+        "into the next stage, and the project's extractor gives DNL and INL. The steering and follower "
+        "characteristics stay nominal, and the comparator offset is not drawn.",
+        "",
+        "The block decks and the core's sweep are separate netlists, so signoff's seed draws each sample's "
+        "mismatch anew in each of them. A sample's inl_error_lsb therefore compares two different draws, and "
+        "only the nominal run measures the model itself.",
         "",
     ]
     try:
         for corner in args.corners.split(","):
             base = args.runs / "spec" / "model"
-            nominal = read_parameters(base / corner)
+            nominal, load = read_parameters(base / corner)
             folders = sorted(base.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
             if len(folders) < 10:
                 raise RecordError(f"{len(folders)} mismatch samples of {corner} in {base}")
-            samples = [read_parameters(folder) for folder in folders]
+            samples = [read_parameters(folder)[0] for folder in folders]
             agreement = [read_agreement(folder) for folder in folders]
             sigma = sigmas(nominal, samples)
-            figures = run_records(ROOT / "build" / "records" / corner, nominal, sigma, args.samples, args.seed)
+            figures = run_records(ROOT / "build" / "records" / corner, nominal, load,
+                                  base / corner / CHARACTERISTICS, sigma, args.samples, args.seed)
 
             count = len(figures)
             fs = [figure["fs"] for figure in figures]
@@ -150,8 +163,9 @@ def main(argv=None):
                 "|---|---|",
                 *[f"| {name} | {value * 100:.4f} % |" for name, value in sigma.items()],
                 "",
-                f"The model agreed with the transistor INL within {max(agreement):.3f} LSB in the worst of "
-                f"the {len(agreement)} block-run samples (inl_error_lsb, mean {statistics.mean(agreement):.3f}).",
+                f"The nominal model agreed with the transistor INL within {read_agreement(base / corner):.3f} LSB. "
+                f"Over the {len(agreement)} block-run samples inl_error_lsb lay between {min(agreement):.3f} "
+                f"and {max(agreement):.3f} LSB (mean {statistics.mean(agreement):.3f}).",
                 "",
                 "| Figure over the model samples | Value |",
                 "|---|---|",

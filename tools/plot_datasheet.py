@@ -2,7 +2,6 @@
 """Plots for the datasheet from the run folders of signoff sim."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -48,11 +47,13 @@ def linearity_plot(folder, output, title):
 def compliance_plot(folders, output, title):
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     for folder in folders:
-        log = (folder / "model_steering.log").read_text()
-        rows = [(float(v), float(i)) for code, v, i in
-                re.findall(r"^code (\d+) vout (\S+) iout (\S+) vdump", log, re.MULTILINE) if code == "255"]
-        if len(rows) < 10:
-            raise SystemExit(f"{folder}: no full-scale sweep")
+        path = folder / "model_compliance.dat"
+        try:
+            rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines() if line.strip()]
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"{path}: {error}")
+        if len(rows) < 10 or any(len(row) != 2 for row in rows):
+            raise SystemExit(f"{path}: no full-scale sweep")
         start = rows[0][1]
         axis.plot([v for v, _ in rows], [(i - start) / (start / 255) for _, i in rows], label=folder.name)
     axis.set_xlabel("V(OUT) (V)")

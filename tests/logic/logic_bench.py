@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import icarus  # noqa: E402
+
 SOURCES = ["tests/logic/logic_bench.sv", "model/bietra_model.sv", "rtl/bietra_logic.sv",
            "rtl/bus_latch.sv", "rtl/thermometer_decoder.sv", "rtl/trim_search.sv"]
 SUMMARY = re.compile(r"^(failures|checks) = (.*)$")
@@ -23,16 +25,6 @@ def run_folder():
         folder = ROOT / "build" / "logic_bench" / "run"
     folder.mkdir(parents=True, exist_ok=True)
     return folder
-
-
-def run(command, folder, log_name):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        fail(f"cannot run {command[0]}: {error.strerror}")
-    output = done.stdout + done.stderr
-    (folder / log_name).write_text(output)
-    return done.returncode, output
 
 
 def summary(output):
@@ -62,28 +54,14 @@ def summary(output):
 
 def main():
     folder = run_folder()
-    sources = [str(ROOT / source) for source in SOURCES]
-    for source in sources:
-        if not Path(source).is_file():
-            fail(f"{source} is missing")
-
-    # COMPILE
-    status, output = run(["iverilog", "-g2012", "-Wall", "-s", "logic_bench", "-o", "logic_bench.vvp",
-                          *sources], folder, "logic_compile.log")
-    print(output, end="")
-    if status != 0:
-        fail(f"iverilog exited with {status}; see {folder / 'logic_compile.log'}")
-
-    # SIMULATE
-    status, output = run(["vvp", "-n", "logic_bench.vvp"], folder, "logic_bench.log")
+    try:
+        compiled, output = icarus.simulate(folder, "logic_bench", ["logic_bench"], SOURCES)
+    except icarus.IcarusError as error:
+        fail(str(error))
+    print(compiled, end="")
     for line in output.splitlines():
         if not SUMMARY.match(line):
             print(line)
-    if status != 0:
-        fail(f"vvp exited with {status}; see {folder / 'logic_bench.log'}")
-    if problem := re.search(r"^(error|fatal|internal error|vvp error).*$", output,
-                            re.MULTILINE | re.IGNORECASE):
-        fail(f"the bench stopped: {problem.group(0)}")
 
     failures, checks = summary(output)
     print(f"failures = {failures}")

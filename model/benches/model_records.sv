@@ -6,17 +6,18 @@ module model_records;
   parameter int    SAMPLES = 1000;
   parameter int    SEED = 1;
   parameter string SWEEPS = "record_sweeps.dat";
-  parameter real   V_LOAD = 0.35;  // next stage, V_OUT = V_LOAD + K_LOAD sqrt(I_OUT)
-  parameter real   K_LOAD = 30.0;
 
   // SIGMAS FROM THE BLOCK RUNS
-  // Relative, except SIGMA_GAIN, which is absolute like GAIN_ERROR.
-  parameter real SIGMA_L0 = 0.0, SIGMA_L1 = 0.0, SIGMA_L2 = 0.0, SIGMA_L3 = 0.0;
-  parameter real SIGMA_B16 = 0.0, SIGMA_T = 0.0;
+  // Each relative to its nominal value
+  parameter real SIGMA_T = 0.0, SIGMA_B16 = 0.0;
+  parameter real SIGMA_L3 = 0.0, SIGMA_L2 = 0.0, SIGMA_L1 = 0.0, SIGMA_L0 = 0.0, SIGMA_LT = 0.0;
+  parameter real SIGMA_LEG_FIXED = 0.0;
   parameter real SIGMA_LEG_0 = 0.0, SIGMA_LEG_1 = 0.0, SIGMA_LEG_2 = 0.0;
   parameter real SIGMA_LEG_3 = 0.0, SIGMA_LEG_4 = 0.0, SIGMA_LEG_5 = 0.0;
   parameter real SIGMA_SINK = 0.0;
-  parameter real SIGMA_GAIN = 0.0;
+  parameter real SIGMA_MIRROR = 0.0;
+
+  next_stage load ();
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -44,7 +45,7 @@ module model_records;
 
   integer seed = SEED;
   integer sweeps, cycles;
-  real    total, reference, error;
+  real    reference, error;
 
   function automatic real gauss();
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -54,7 +55,7 @@ module model_records;
     v_out = 0.0;
     repeat (4) begin
       #1;
-      v_out = V_LOAD + K_LOAD * $sqrt(i_out > 0.0 ? i_out : 0.0);
+      v_out = load.voltage(i_out);
     end
     #1;
   endtask
@@ -78,11 +79,8 @@ module model_records;
 
     for (int sample = 0; sample < SAMPLES; sample++) begin
       // DRAW
-      model.weight_l0 = model.WEIGHT_L0 * (1.0 + SIGMA_L0 * gauss());
-      model.weight_l1 = model.WEIGHT_L1 * (1.0 + SIGMA_L1 * gauss());
-      model.weight_l2 = model.WEIGHT_L2 * (1.0 + SIGMA_L2 * gauss());
-      model.weight_l3 = model.WEIGHT_L3 * (1.0 + SIGMA_L3 * gauss());
-      model.weight_b16 = model.WEIGHT_B16 * (1.0 + SIGMA_B16 * gauss());
+      // The weights are conductances, which share the summing node's current
+      // among themselves, so they need no scaling back to 256.
       model.weight_t0 = model.WEIGHT_T0 * (1.0 + SIGMA_T * gauss());
       model.weight_t1 = model.WEIGHT_T1 * (1.0 + SIGMA_T * gauss());
       model.weight_t2 = model.WEIGHT_T2 * (1.0 + SIGMA_T * gauss());
@@ -90,25 +88,14 @@ module model_records;
       model.weight_t4 = model.WEIGHT_T4 * (1.0 + SIGMA_T * gauss());
       model.weight_t5 = model.WEIGHT_T5 * (1.0 + SIGMA_T * gauss());
       model.weight_t6 = model.WEIGHT_T6 * (1.0 + SIGMA_T * gauss());
+      model.weight_b16 = model.WEIGHT_B16 * (1.0 + SIGMA_B16 * gauss());
+      model.weight_l3 = model.WEIGHT_L3 * (1.0 + SIGMA_L3 * gauss());
+      model.weight_l2 = model.WEIGHT_L2 * (1.0 + SIGMA_L2 * gauss());
+      model.weight_l1 = model.WEIGHT_L1 * (1.0 + SIGMA_L1 * gauss());
+      model.weight_l0 = model.WEIGHT_L0 * (1.0 + SIGMA_L0 * gauss());
+      model.weight_lt = model.WEIGHT_LT * (1.0 + SIGMA_LT * gauss());
 
-      // The branches share the conserved current of the summing node, so the
-      // drawn weights are scaled back to 255 LSB.
-      total = model.weight_l0 + model.weight_l1 + model.weight_l2 + model.weight_l3
-            + model.weight_b16 + model.weight_t0 + model.weight_t1 + model.weight_t2
-            + model.weight_t3 + model.weight_t4 + model.weight_t5 + model.weight_t6;
-      model.weight_l0 = model.weight_l0 * 255.0 / total;
-      model.weight_l1 = model.weight_l1 * 255.0 / total;
-      model.weight_l2 = model.weight_l2 * 255.0 / total;
-      model.weight_l3 = model.weight_l3 * 255.0 / total;
-      model.weight_b16 = model.weight_b16 * 255.0 / total;
-      model.weight_t0 = model.weight_t0 * 255.0 / total;
-      model.weight_t1 = model.weight_t1 * 255.0 / total;
-      model.weight_t2 = model.weight_t2 * 255.0 / total;
-      model.weight_t3 = model.weight_t3 * 255.0 / total;
-      model.weight_t4 = model.weight_t4 * 255.0 / total;
-      model.weight_t5 = model.weight_t5 * 255.0 / total;
-      model.weight_t6 = model.weight_t6 * 255.0 / total;
-
+      model.leg_fixed = model.LEG_FIXED * (1.0 + SIGMA_LEG_FIXED * gauss());
       model.leg_0 = model.LEG_0 * (1.0 + SIGMA_LEG_0 * gauss());
       model.leg_1 = model.LEG_1 * (1.0 + SIGMA_LEG_1 * gauss());
       model.leg_2 = model.LEG_2 * (1.0 + SIGMA_LEG_2 * gauss());
@@ -116,7 +103,7 @@ module model_records;
       model.leg_4 = model.LEG_4 * (1.0 + SIGMA_LEG_4 * gauss());
       model.leg_5 = model.LEG_5 * (1.0 + SIGMA_LEG_5 * gauss());
       model.sink_ratio = model.SINK_RATIO * (1.0 + SIGMA_SINK * gauss());
-      model.gain_error = model.GAIN_ERROR + SIGMA_GAIN * gauss();
+      model.mirror_ratio = model.MIRROR_RATIO * (1.0 + SIGMA_MIRROR * gauss());
 
       // SEARCH
       @(negedge clk) rst_n = 1'b0;

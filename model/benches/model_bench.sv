@@ -1,16 +1,16 @@
-// Model bench: all 256 codes into the next stage, and the trim search over untrimmed gain errors.
+// Model bench: all 256 codes into the next stage, full scale against V_OUT, and the trim search over untrimmed gain errors.
 `timescale 1ns / 1ps
 
 module model_bench;
 
-  // NEXT STAGE
-  // Diode-connected NMOS, V_OUT = V_LOAD + K_LOAD sqrt(I_OUT), fitted to the branch runs.
-  parameter real V_LOAD = 0.35;
-  parameter real K_LOAD = 30.0;
   parameter string SWEEP = "model_sweep.dat";
-  parameter real MISMATCH_LOW = -0.15;  // untrimmed gain errors searched
-  parameter real MISMATCH_HIGH = 0.15;
-  parameter real MISMATCH_STEP = 0.005;
+  parameter string COMPLIANCE = "model_compliance.dat";
+  parameter real   OUT_TOP = 0.8;          // V, VDD - 0.4 V
+  parameter real   MISMATCH_LOW = -0.15;   // untrimmed gain errors searched
+  parameter real   MISMATCH_HIGH = 0.15;
+  parameter real   MISMATCH_STEP = 0.005;
+
+  next_stage load ();
 
   // SWEEP AT MID TRIM
   logic [7:0] code;
@@ -52,17 +52,11 @@ module model_bench;
     .t, .b16, .l, .trim, .cal, .cstb, .v_out, .i_out, .cmpo
   );
 
-  // The load law is solved by repeated substitution; the DAC's own slope
-  // against V_OUT is a few ppm per mV, so three passes settle it.
-  function automatic real next_stage(real current);
-    return V_LOAD + K_LOAD * $sqrt(current > 0.0 ? current : 0.0);
-  endfunction
-
   task automatic settle_sweep;
     v_sweep = 0.0;
     repeat (4) begin
       #1;
-      v_sweep = next_stage(i_sweep);
+      v_sweep = load.voltage(i_sweep);
     end
     #1;
   endtask
@@ -71,7 +65,7 @@ module model_bench;
     v_out = 0.0;
     repeat (4) begin
       #1;
-      v_out = next_stage(i_out);
+      v_out = load.voltage(i_out);
     end
     #1;
   endtask
@@ -80,24 +74,37 @@ module model_bench;
     return value < 0.0 ? -value : value;
   endfunction
 
-  integer sweep_file, cycles, searches, failures;
+  integer file, cycles, searches, failures;
   real    mismatch, error, worst, reference;
 
   initial begin
     failures = 0;
 
     // CODES
-    sweep_file = $fopen(SWEEP, "w");
-    if (sweep_file == 0) begin
+    file = $fopen(SWEEP, "w");
+    if (file == 0) begin
       $display("error: cannot write %s", SWEEP);
       $finish;
     end
     for (int value = 0; value < 256; value++) begin
       code = value[7:0];
       settle_sweep();
-      $fdisplay(sweep_file, "%0d %.9e", value, i_sweep);
+      $fdisplay(file, "%0d %.9e", value, i_sweep);
     end
-    $fclose(sweep_file);
+    $fclose(file);
+
+    // FULL SCALE AGAINST V_OUT
+    file = $fopen(COMPLIANCE, "w");
+    if (file == 0) begin
+      $display("error: cannot write %s", COMPLIANCE);
+      $finish;
+    end
+    code = 8'd255;
+    for (int step = 0; step <= 40; step++) begin
+      v_sweep = OUT_TOP * step / 40.0;
+      #1 $fdisplay(file, "%.6f %.9e", v_sweep, i_sweep);
+    end
+    $fclose(file);
 
     // TRIM SEARCH
     reference = 255.0 * model.IREF / 32.0;
