@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -12,8 +11,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import icarus  # noqa: E402
 import model_bench  # noqa: E402
 import model_records  # noqa: E402
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
 # LEAST SQUARES AND THE NEXT STAGE
@@ -197,7 +194,6 @@ endmodule
 """
 
 
-@needs_icarus
 def test_model_steers_by_the_characteristics(tmp_path):
     """f_out = 1 and f_dump = 1/2 at every voltage, no leakage, and a follower
     that holds the dump bus at 0.5 V or at V_OUT + 10 mV above it."""
@@ -218,7 +214,6 @@ def test_model_steers_by_the_characteristics(tmp_path):
     assert rows["code128high"][1] == pytest.approx(0.61)
 
 
-@needs_icarus
 def test_model_stops_on_a_short_characteristics_file(tmp_path):
     (tmp_path / "characteristics.dat").write_text("11 11 2\n0 1 1 0\n")
     (tmp_path / "model_check.sv").write_text(MODEL_CHECK)
@@ -229,14 +224,12 @@ def test_model_stops_on_a_short_characteristics_file(tmp_path):
 
 # ICARUS RUNNER
 
-@needs_icarus
 def test_runner_stops_on_an_error_line(tmp_path):
     (tmp_path / "bench.sv").write_text('module bench; initial $display("error: nothing works"); endmodule\n')
     with pytest.raises(icarus.IcarusError, match="nothing works"):
         icarus.simulate(tmp_path, "bench", ["bench"], [], local=["bench.sv"])
 
 
-@needs_icarus
 def test_runner_stops_on_a_compile_error(tmp_path):
     (tmp_path / "bench.sv").write_text("module bench; initial begin oops; end endmodule\n")
     with pytest.raises(icarus.IcarusError, match="iverilog exited"):
