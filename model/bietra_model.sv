@@ -28,7 +28,7 @@ module bietra_model #(
   // bus. OUT also takes the leakage of OUT's junctions and off switches,
   // I_LEAK = N/W leak_on(V_OUT) + (1 - N/W) leak_off(V_OUT), with N the
   // weight steered to OUT and W that of the twelve branches.
-  parameter real WEIGHT_T0    = 32.0,         // conductance in LSB; the 13 add up to 256
+  parameter real WEIGHT_T0    = 32.0,         // LSB at equal drains; the 13 add up to 256
   parameter real WEIGHT_T1    = 32.0,
   parameter real WEIGHT_T2    = 32.0,
   parameter real WEIGHT_T3    = 32.0,
