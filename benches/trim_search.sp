@@ -48,25 +48,14 @@ c_done DONE 0 20f
 vout OUT load 0
 xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
-* RESET STATE AT THE OPERATING POINT
-* The logic's bridges sit at 0 V in the operating point, so the lines that
-* reset sets high are held there for it: the search then starts from a core
-* that has settled in calibration at t = 32.
-.ic v(xdut.cal)={vdd} v(xdut.crst)={vdd} v(xdut.trim5)={vdd}
-
-* MID-TRIM FULL SCALE
-* From 17.6 us the bench pulls the trim lines to t = 32 through 30 Ohm against
-* the bridges' 1 kOhm, so the same sample gives its untrimmed full scale at
-* code 255 in normal mode. The pull comes on over about 10 ns: a 1 ns step
-* from 31 to 32, which flips every line, stopped the transient at slow.
-.param t_force = 17.6u
-.func force(moment) {(1 + tanh((moment - t_force) / 5n)) / 60}
-b_force_trim5 xdut.trim5 0 i = force(time) * (v(xdut.trim5) - {vdd})
-b_force_trim4 xdut.trim4 0 i = force(time) * v(xdut.trim4)
-b_force_trim3 xdut.trim3 0 i = force(time) * v(xdut.trim3)
-b_force_trim2 xdut.trim2 0 i = force(time) * v(xdut.trim2)
-b_force_trim1 xdut.trim1 0 i = force(time) * v(xdut.trim1)
-b_force_trim0 xdut.trim0 0 i = force(time) * v(xdut.trim0)
+* MID-TRIM FULL SCALE AT THE OPERATING POINT
+* The logic's bridges sit at 0 V in the operating point, which is normal mode.
+* Holding TRIM5 and every code line high there makes the first point the
+* untrimmed full scale at t = 32 and code 255 of this very sample. The reset
+* then takes the core into calibration before RST_N rises.
+.ic v(xdut.trim5)={vdd} v(xdut.t0)={vdd} v(xdut.t1)={vdd} v(xdut.t2)={vdd}
++ v(xdut.t3)={vdd} v(xdut.t4)={vdd} v(xdut.t5)={vdd} v(xdut.t6)={vdd}
++ v(xdut.b16)={vdd} v(xdut.l3)={vdd} v(xdut.l2)={vdd} v(xdut.l1)={vdd} v(xdut.l0)={vdd}
 
 .option klu
 
@@ -82,7 +71,7 @@ save v(CLK) v(RST_N) v(DONE) i(vout) i(viref) v(xdut.cstb) v(xdut.crst) v(xdut.c
 + @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
 + @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint]
 * Steps of up to 50 ns where nothing switches, as in the system bench.
-tran 2n 20.5u 0 50n
+tran 2n 17.5u 0 50n
 let half = supply / 2
 meas tran t_reset when v(RST_N) = half rise = 1
 let switch_current = @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids]
@@ -146,8 +135,8 @@ let trimmed_fs_pct = (full_scale / (255 * reference / 32) - 1) * 100
 echo "normal mode at trim $&trim_code: full_scale $&full_scale A, iref $&reference A"
 
 * MID TRIM
-meas tran mid_scale avg i(vout) from = 19.5u to = 20.5u
-meas tran mid_reference avg i(viref) from = 19.5u to = 20.5u
+let mid_scale = i(vout)[0]
+let mid_reference = i(viref)[0]
 let untrimmed_error_pct = (mid_scale / (255 * mid_reference / 32) - 1) * 100
 echo "normal mode at trim 32: full_scale $&mid_scale A, iref $&mid_reference A"
 
