@@ -242,3 +242,101 @@ Review of the first cut's sign-off
      - Dump follower (case 11).
      - linearity_out over 40 mismatch samples at slow (recorded run in
        the README)
+
+Review of the calibration sign-off
+----------------------------------
+
+A review of the signed-off circuit read the netlists and benches of the
+calibration path and reran its cases on one thread each. It found the
+calibration judged on benches that idealised it. Cases 21 to 26 are its
+findings; cases 27 and 28 were found while mending them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 21
+     - The comparator bench loaded CMP with 0.2 pF and fed it from an ideal
+       source. In the core the dump bus adds 3.0 pF (tt) and 4.5 pF (fast)
+       beside the comparator's 2.5 pF, and the same deck with 4.5 pF gave
+       -129.9 nA of trip point at fast against +/-127 nA. The clamps'
+       347 nA of leakage at fast was folded into the measured sink.
+     - binding row judged on the wrong node
+     - The bench runs the whole core in calibration, with a small probe
+       current into CMP beside the array, and judges the trip point
+       against the DAC and sink currents at VCM, so the clamps' net current
+       counts. The integration capacitor is gone, the steering switches are
+       1 um per LSB at L = 0.13 um (CMP about 2 pF), and the clamps use
+       short NMOS devices and a bleed (19 nA of leakage at fast).
+     - comparator bench at every corner, +10 and -10 mV on the latch
+       (row comparator_offset); crossings record
+   * - 22
+     - The VCM buffer had no stability bench. Opened in the core with CAL
+       and CRST high it had 38.6 deg at fast with 16 uA through the reset
+       switch.
+     - risks trimmed_fs
+     - VCM_BUFFER_FIX
+     - stability bench with 0 and +/-16 uA through the reset switch at
+       every corner (row pm_vcm_buffer); crossings record
+   * - 23
+     - The active clamps are feedback loops while they clamp, and their
+       stability was not shown. With CMP lightened to 2 pF the lower clamp
+       rang at about 25 MHz through the whole integration at slow.
+     - risks function
+     - Clamp tails halved to 16 uA, short lower pair and mirrors: 63 to
+       98 deg over the corners in a design-time loop gain.
+       CLAMP_BENCH_TEXT
+     - CLAMP_BENCH_COVER
+   * - 24
+     - The trim-search bench decided each trial from the sign of the
+       reset-switch current at an operating point, so an ideal comparator
+       stood in for the latch over the 40 samples that sign
+       trimmed_fs_mismatch.
+     - binding row judged with an ideal decision
+     - The bench runs the logic in d_cosim through reset, the six trials
+       (CRST, integration, CSTB, CMPO) and normal mode at code 255 in one
+       transient with the transistor comparator, for every sample. It
+       prints each trial's settled excess beside the latch's decision.
+     - trim_search at slow and fast, 40 samples (row
+       trimmed_fs_mismatch)
+   * - 25
+     - The model's branch weights, steering curve and dump floor were
+       fitted to the same core whose sweep they were compared with, so
+       model_agreement measured how well a fit interpolates its own data.
+     - row judges nothing
+     - The model bench takes every parameter from block decks (bias with
+       mirror, servos and comparator; array with current_cells; dump
+       follower with its select switch; next stage) and runs no core for
+       a parameter. The core's 256-code sweep is only the comparison.
+     - model bench at every corner (row model_agreement); model mismatch
+       record
+   * - 26
+     - The specification asks for DC sweeps, and the DNL and INL come from
+       a transient staircase.
+     - record missing
+     - `make dc_check` runs DC operating points of the core at ten carry
+       codes beside the staircase at the four corners.
+     - dc_check record in the design notes
+   * - 27
+     - At cold ss the NMOS select switch between the dump bus and CMP
+       stopped passing 70 mV above VCM. The DAC current collapsed between
+       CMP = 0.50 and 0.55 V and servo_out drove VCAS to 0 V, within the
+       reach of the old clamps.
+     - risks function at slow
+     - A PMOS half beside it; the DAC holds its current up to CMP = 0.7 V
+       at slow.
+     - comparator bench excursions (cmp_high_mv); system bench CMP and
+       VCAS checks at every strobe
+   * - 28
+     - When CAL fell, the reference sink's 25 pF gate pulled VNB down by
+       16 mV, so full scale came back 9 % low and took 3.5 us to settle
+       after DONE.
+     - settling only
+     - The sink's gate is its own net, passed to VNB only in calibration.
+     - trim_search reads full scale 1 to 2 us after the code reaches
+       the lines (row trimmed_fs_mismatch)

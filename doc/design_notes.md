@@ -29,6 +29,18 @@ Each design failure that we met while building the first cut, with its cause and
 - **Reference sink 5% high 1 us after CAL rises.** Its 255 units release gate charge onto VNB, which carries about 55 pF on 8 uA. The logic keeps CAL high through reset, so the sink has settled long before the first decision; the comparator bench still shows 120 to 440 nA of error on a decision made 1 us after CAL rises.
 - **Floating nodes while CAL is low.** CMP, the clamp tails and gates, the latch tail and the VCM buffer were held only by leakage in normal mode. Besides being a poor off state, they made almost every DC sweep point fall back to gmin stepping. Each is now pulled to a rail by a small switch while CAL is low.
 
+## Calibration on the real circuit
+
+The comparator and the trim search were first judged on benches that idealised them: the comparator bench fed CMP from an ideal source with 0.2 pF for the dump bus, and the trim-search bench decided each trial from the sign of the reset-switch current at an operating point. Both now run the whole core (`benches/comparator.sp`, `benches/trim_search.sp`). The figures below are design-time runs of those benches with `signoff sim signoff/bietra.toml BENCH --corner NAME`, schematic with the extracted array, unless a line says otherwise.
+
+- **The dump bus tripled the comparator's sensitivity to latch offset.** With CAL high the dump bus carried 3.0 pF at tt and 4.5 pF at fast beside the comparator's own 2.5 pF integration capacitor. An integration slope of a known excess in the core gave 7.5 pF on CMP at tt and 8.6 pF at fast, and the core bench gave -210 and +166 nA of trip point at fast for -10 and +10 mV on the latch input, against +/-127 nA. Most of the dump bus was the channel of the dump-side steering switches, 4 um per LSB at L = 0.3 um, which sit near threshold with the bus at VCM. The integration capacitor is gone, and the steering switches on both sides are 1 um per LSB at L = 0.13 um. CMP now carries about 2 pF, and the trip point with 10 mV on the latch lies between -41 and +79 nA over the four corners. The INL with OUT at its extremes fell from 0.21 to 0.15 LSB at slow.
+- **The clamps leaked 349 nA at fast, and the comparator bench hid it.** At ff, 85 C the lv NMOS leaks about 8 nA per um of width at VGS = 0 almost whatever its length between 0.5 and 2 um, and the 8 um NMOS clamp sat at 28 mV of VGS. On the PMOS side the NMOS copy leaked 52 nA into the PMOS diode, which left the PMOS clamp at 0.18 V of VSG. The old bench measured the sink with the clamps in place, so their net current counted as sink. At L = 0.13 um the same NMOS leaks a tenth as much (2 nA for 2 um at VGS = 0, fast), so the NMOS clamp, its diode and the copy went to minimum length, and a 1u/8u PMOS bleed now holds GP at VDD until the copy passes a few hundred nA. The clamps leak 19 nA in sum and 11.7 nA net at fast, 0.02 % of full scale, and the core bench counts that net current in the trip point.
+- **The clamp loops oscillated once CMP was light.** With 2 pF on CMP, the lower clamp rang at about 25 MHz through the whole 500 ns of integration at slow, and its loop gain, opened at the clamp gate in a copy of the comparator netlist (design-time run, not kept as a bench), gave -8 to +24 deg of margin at slow and 18 to 38 deg at fast, at crossovers of 18 to 63 MHz. The lower loop has two inner nodes (GL and GP) whose poles fall with the clamp current. The clamp tails went from 30 to 16 uA, their offset sinks from 12 to 6 uA, the lower pair to 9u/0.25u and its mirrors to short devices. The same run then gave 63 to 89 deg for the lower loop and 69 to 98 deg for the upper one over the four corners, with 16 uA held within 99 mV at slow. The ringing also cost the simulator: the trim search at slow took 8,534 time points before and 5,561 after.
+- **The CMP select switch stopped passing 70 mV above VCM at cold ss.** The NMOS select switch between the dump bus and CMP, with its gate at 1.08 V and its source near 0.5 V, ran out of overdrive at slow. A sweep of V(CMP) in the core showed the DAC current collapsing from 63 to 22 uA between 0.50 and 0.55 V, with servo_out driving VCAS to 0 V, while the old clamps let CMP reach VCM + 90 mV. This was in the circuit before the dump bus was lightened. A 40u/0.13u PMOS now sits beside it, and the DAC holds its current with the cascodes in saturation up to CMP = 0.7 V at slow.
+- **Full scale settled for 3.5 us after DONE.** When CAL fell, the reference sink's cascode turned off and the channel of its 255-unit bottom device (about 25 pF of gate on VNB) pulled VNB down by 16 mV, so IB and full scale came back 9 % low and took 3.5 us to settle within 0.1 % at fast. The sink's gate is now its own net, passed to VNB by an NMOS switch in calibration and held at VSS otherwise, so CAL falling leaves VNB alone and full scale settles within 1 us of the code reaching the lines. The charge is paid when CAL rises instead, during reset.
+- **A second analysis restarts the co-simulator without its ports.** The first trim-search bench with the logic in d_cosim read the untrimmed full scale from an operating point after the transient, and ngspice reported "mismatched XSPICE/co-simulator input counts: 24/0". Pulling the trim lines back to t = 32 after the search instead stopped the transient with "timestep too small" in 7 of 40 samples at slow, each time at a jump that flipped all six lines (31 to 32). The bench now holds TRIM5 and every code line high in the operating point with `.ic`, while the logic's bridges sit at 0 V, so the first point of the transient is the sample's untrimmed full scale at t = 32 and code 255 in normal mode. It agreed with the pulled-back reading within 0.01 % at slow and fast.
+- **Trim search cost.** The search through the latch runs 17.5 us of the whole core with the logic, about 5,000 time points, 36 to 50 s of one core a sample against 9 s for the operating-point search it replaced. Over 40 samples at slow and fast the run took 51 CPU minutes (`signoff sim signoff/bietra.toml trim_search --corner slow,fast --samples 40 -j 6`, 9 min wall).
+
 ## Array and steering
 
 - **Total stuck at 45 uA at slow.** The first 10 um dump-select NMOS dropped 0.34 V at cold ss and pushed the dump-side cascodes into triode. The select switches went to 40 um and the dump load to 20u/0.5u.
