@@ -65,7 +65,8 @@ def compliance_plot(folders, output, title):
 def loop_plot(folder, output, title):
     loops = [("loop_servo_ref_255_0.dat", "servo_ref, code 255, t = 0"),
              ("loop_servo_out_255_32.dat", "servo_out, code 255, t = 32"),
-             ("loop_dump_follower_1.dat", "dump follower, code 255, OUT high")]
+             ("loop_dump_follower_1.dat", "dump follower, code 255, OUT high"),
+             ("loop_vcm_buffer_0.dat", "VCM buffer, calibration, sourcing 16 uA")]
     figure, upper, lower = two_panels(title)
     for name, label in loops:
         rows = [line.split() for line in (folder / name).read_text().splitlines() if line.strip()]

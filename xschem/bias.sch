@@ -173,13 +173,13 @@ T {input pair,
 feedback side} 770 5940 0 1 0.2 0.2 {}
 T {mirror load 2 uA} 820 6280 0 1 0.2 0.2 {}
 T {mirror load 2 uA} 1020 6280 0 0 0.2 0.2 {}
-T {0.5 pF Miller
-capacitor} 1230 5990 0 0 0.2 0.2 {}
+T {1.4 pF Miller capacitor,
+crossover 2 to 4 MHz} 1230 5990 0 0 0.2 0.2 {}
 T {5k nulling
 resistor} 1230 6200 0 0 0.2 0.2 {}
-T {24 uA, sources 16 uA
-with 8 uA to spare} 1470 5890 0 0 0.2 0.2 {}
-T {second stage 24 uA, 12x
+T {48 uA, so MNCS keeps 32 uA and
+its output pole while sourcing 16 uA} 1470 5890 0 0 0.2 0.2 {}
+T {second stage 48 uA, 24x
 the load density} 1420 6280 0 0 0.2 0.2 {}
 T {holds VCM at VSS while CAL low} 340 6545 0 0 0.2 0.2 {}
 T {buffer tail defined while off} 760 6545 0 0 0.2 0.2 {}
@@ -673,9 +673,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 980 6070 0 0 {name=MPA l=1u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 6070 0 0 {name=MPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 6230 0 1 {name=MNLB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 6230 0 0 {name=MNLA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 6230 0 0 {name=MNCS l=1u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 5900 0 0 {name=MPL l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1160 6010 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 6230 0 0 {name=MNCS l=1u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 5900 0 0 {name=MPL l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 6010 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1160 6100 0 0 {name=RZ w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 6500 0 0 {name=MOFFVCM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 6500 0 0 {name=MOFFTV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -13,11 +13,18 @@ T {matches MINP} -60 -140 0 1 0.2 0.2 {}
 T {L 12u for gain, strong inversion for low
 gm and 80 mV VDS margin at slow} 230 -50 0 0 0.2 0.2 {}
 T {four NB units, 4.7 uA at tt} 190 50 0 0 0.2 0.2 {}
-T {ten times MLOAD1 at equal density} 850 -310 0 0 0.2 0.2 {}
-T {L 4u for output resistance, 15 uA at tt} 850 50 0 0 0.2 0.2 {}
-T {0.22 pF at cc_width 12u
-(servo_ref), 0.6 pF at 33u (servo_out)} 390 -235 0 1 0.2 0.2 {}
+T {L 0.5u: at 1u its gate load on stage1
+cost servo_ref 12 degrees at slow} 850 -310 0 0 0.2 0.2 {}
+T {L 4u for output resistance, 15 uA at tt,
+low density so it stays saturated
+down to OUT = 0.15 V at ss, 85 C} 850 50 0 0 0.2 0.2 {}
+T {0.2 pF at cc_width 12u
+(servo_ref), 0.55 pF at 33u (servo_out)} 390 -235 0 1 0.2 0.2 {}
 T {41k, zero near the crossover} 430 -130 0 1 0.2 0.2 {}
+T {SINK BIAS} 1080 -580 0 0 0.3 0.3 {}
+T {one NB unit} 1140 100 0 0 0.2 0.2 {}
+T {1 uA to the sink diode} 1340 -250 0 0 0.2 0.2 {}
+T {sink diode, MSINK is 12 times} 1340 100 0 0 0.2 0.2 {}
 N 0 -460 0 -430 {}
 N 200 -460 200 -430 {}
 N -10 -400 0 -400 {}
@@ -48,9 +55,6 @@ N 200 -130 200 -60 {}
 N 100 -60 100 30 {}
 N -440 60 20 60 {}
 N 20 60 60 60 {}
-N 20 0 20 60 {}
-N 20 0 700 0 {}
-N 700 0 700 60 {}
 N 100 90 100 160 {}
 N 100 60 110 60 {}
 N 110 60 110 160 {}
@@ -90,10 +94,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 -160 0 0 {name=MINP l=12u w=1.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -160 0 0 {name=MINN l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=MLOAD1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -400 0 1 {name=MLOAD2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MOUT l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 0 {name=MSINK l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MOUT l=0.5u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 0 {name=MSINK l=4u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 520 -110 2 1 {name=RZ w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 520 -210 2 0 {name=CC model=cap_cmim w=\{cc_width\} l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -210 2 0 {name=CC model=cap_cmim w=\{cc_width\} l=11e-6 m=1 spiceprefix=X}
 C {code_shown.sym} -440 260 0 0 {name=PARAMETERS only_toplevel=false value=".param cc_width=33u"}
 C {lab_wire.sym} 40 -340 0 0 {name=l1 lab=diode}
 C {lab_pin.sym} 10 -100 0 1 {name=l2 lab=VSS}
@@ -101,3 +105,24 @@ C {lab_pin.sym} 210 -100 0 1 {name=l3 lab=VSS}
 C {lab_wire.sym} 60 -60 0 0 {name=l4 lab=tail}
 C {lab_wire.sym} 300 -300 0 0 {name=l5 lab=stage1}
 C {lab_pin.sym} 520 -160 0 0 {name=l6 lab=nulling}
+C {lab_pin.sym} 700 60 0 0 {name=l7 lab=sinkgate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=MBN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 60 0 0 {name=l8 lab=NB}
+C {lab_pin.sym} 1120 30 0 1 {name=l9 lab=pbias}
+C {lab_pin.sym} 1120 90 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 1120 60 0 1 {name=l11 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MBP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 0 {name=l12 lab=pbias}
+C {lab_pin.sym} 1120 -330 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1120 -270 0 1 {name=l14 lab=pbias}
+C {lab_pin.sym} 1120 -300 0 1 {name=l15 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MBM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -300 0 0 {name=l16 lab=pbias}
+C {lab_pin.sym} 1320 -330 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 1320 -270 0 1 {name=l18 lab=sinkgate}
+C {lab_pin.sym} 1320 -300 0 1 {name=l19 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=MND l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 60 0 0 {name=l20 lab=sinkgate}
+C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=sinkgate}
+C {lab_pin.sym} 1320 90 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 1320 60 0 1 {name=l23 lab=VSS}
