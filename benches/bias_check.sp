@@ -53,7 +53,10 @@ ivcm vcm 0 0
 
 .control
 set num_threads=1
-option reltol=1e-4
+* 1 TOhm from every node to ground. Without it, gmin stepping met a singular
+* matrix at the VCM buffer's nulling node and an operating point with CAL high
+* was lost at fs_low_cold and sf_high_cold.
+option reltol=1e-4 rshunt=1e12
 
 * IB OVER TRIM, CAL HIGH AND LOW
 setplot const
