@@ -51,11 +51,13 @@ vref_sink cmpd 0 {0.4*vdd}
 * VCM LOAD
 ivcm vcm 0 0
 
+* KLU, and 1 TOhm from every node to ground. With Sparse 1.3 alone the sweep
+* lost an operating point at one crossing or another once the VCM buffer had
+* grown, after gmin stepping met a singular matrix at its nulling node.
+.option klu
+
 .control
 set num_threads=1
-* 1 TOhm from every node to ground. Without it, gmin stepping met a singular
-* matrix at the VCM buffer's nulling node and an operating point with CAL high
-* was lost at fs_low_cold and sf_high_cold.
 option reltol=1e-4 rshunt=1e12
 
 * IB OVER TRIM, CAL HIGH AND LOW
