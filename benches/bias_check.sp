@@ -51,9 +51,14 @@ vref_sink cmpd 0 {0.4*vdd}
 * VCM LOAD
 ivcm vcm 0 0
 
+* KLU, and 1 TOhm from every node to ground. With Sparse 1.3 alone the sweep
+* lost an operating point at one crossing or another once the VCM buffer had
+* grown, after gmin stepping met a singular matrix at its nulling node.
+.option klu
+
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-4 rshunt=1e12
 
 * IB OVER TRIM, CAL HIGH AND LOW
 setplot const
