@@ -54,15 +54,18 @@ flow:
 # RECORDS OUTSIDE CI
 # Figures are recorded in the crossings record.
 RECORDS := benches/crossings.toml
-CROSSINGS := ff_low_hot,ff_low_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs
+CROSSINGS := ff_low_hot,ff_low_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs,ss_high_cold,ss_high_hot,sf_high_cold,sf_high_hot,fs_high_cold,fs_high_hot,ff_high_cold
+
+# JOBS bounds the signoff sims that run at once.
+JOBS ?= 2
 
 blocks: all
-	signoff sim $(RECORDS) bias_check servo_loop dump_follower unit_array \
-	  --corner tt,slow,slow_hot,fast,$(CROSSINGS) --samples 0 --out build/sim/blocks
+	signoff sim $(RECORDS) bias_check servo_loop dump_follower unit_array vcm_load clamps \
+	  --corner tt,slow,slow_hot,fast,$(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/blocks
 
 crossings: all
-	signoff sim $(RECORDS) linearity linearity_out stability comparator system \
-	  --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
+	signoff sim $(RECORDS) linearity linearity_out stability comparator system trim_search \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings
 
 # The staircase against DC operating points at ten carry codes, two corners at a time.
 .PHONY: dc_check
@@ -70,8 +73,6 @@ dc_check: all
 	signoff sim $(RECORDS) dc_check --corner tt,slow,slow_hot,fast --samples 0 -j 2 --out build/sim/dc_check
 
 # The model draws its sigmas from the model bench over 40 samples, then runs 1,000 samples.
-# JOBS bounds the signoff sims that run at once.
-JOBS ?= 2
 
 model_records: all
 	signoff sim $(RECORDS) model --corner slow,fast --samples 40 -j $(JOBS) --out build/sim/model_samples
