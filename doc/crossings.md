@@ -90,7 +90,7 @@ The stability bench now opens five loops in the whole core, and we ran it with t
 | fs_high_hot | fs | 1.32 | 85 | typical |
 | ff_high_cold | ff | 1.32 | -40 | bcs |
 
-`make blocks` and `make crossings` do not list these crossings, the clamp bench or the VCM load deck yet, so the runs were made with these commands (CORNERS stands for tt, slow, slow_hot and fast, the nine crossings of the first table and the seven above, comma-separated):
+At the time `make blocks` and `make crossings` did not list these crossings, the clamp bench or the VCM load deck, so the runs were made with these commands (CORNERS stands for tt, slow, slow_hot and fast, the nine crossings of the first table and the seven above, comma-separated):
 
     signoff sim benches/crossings.toml stability servo_loop --corner CORNERS --samples 0 --at cload=0,5e-12 -j 1 --out build/sim/loops
     signoff sim benches/crossings.toml servo_loop clamps vcm_load bias_check --corner CORNERS --samples 0 -j 1 --out build/sim/blocks
@@ -126,7 +126,7 @@ After the change every loop has at least 60 deg at every corner and crossing, ex
 - Servo_ref crosses at 0.84 MHz at fast, above the 0.8 MHz that one-cycle settling needs. Two crossings at 1.08 V and 85 C stay lower, 0.78 MHz at ff_low_hot and 0.70 MHz at ss_bcs_hot, because M1's gain from VG is lowest there. Raising them further costs margin at slow, the lowest of servo_ref. In scratch runs of servo_ref alone, shortening the Miller capacitor from l = 12 um to 11 um raised the crossover at fast from 0.77 to 0.82 MHz and took 3.6 deg at slow. The block bench settles to 0.1 % within 136 to 629 ns after a 12.5 % step (205 to 723 ns before), the slowest at ss_bcs_hot.
 - At ss_bcs_hot the sink's VDS is 0.24 V at trim 32 and 0.15 V at trim 63 against a VDsat of 0.145 V (0.18 V before), in a scratch copy of the stability bench that prints the sink's operating point, and the loop gain at trim 63 is 36 dB. At trim 63 VG itself sits at 0.15 V, the lowest VG that the architecture's budgets ask servo_ref to reach, so no sink can have much more room there.
 - The VCM buffer moves VCM by 0.7 to 1.2 mV when it sinks 16 uA and by 0.9 to 1.6 mV when it sources 16 uA (bias_check).
-- The lower clamp still rings. Its step overshoot is 17.7 to 81.2 % with two to six turning points, worst at the cold crossings at 1.32 V, and the upper clamp overshoots by up to 28.3 % (fs_high_cold). The clamps lie in the comparator, which is being reworked, and they are unchanged.
+- The lower clamp still rang on this circuit. Its step overshoot was 17.7 to 81.2 % with two to six turning points, worst at the cold crossings at 1.32 V, and the upper clamp overshot by up to 28.3 % (fs_high_cold). The comparator rework below mends both.
 - The dump follower is unchanged, and its margins moved by at most 0.3 deg.
 
 The system bench at tt and slow and the compliance bench at slow hold every row after the change:
@@ -347,3 +347,87 @@ Each figure is the worst of the loop's cases and of 0 and 5 pF on OUT: margin an
 | fs_high_hot | 69.2 | 79.7 | 1.11 | 1.24 | 47.7 | 45.2 | 63.1 | 60.6 | 420 | 284 | 18.5 | 29.2 |
 | ff_high_cold | 54.4 | 67.0 | 2.54 | 2.99 | 52.8 | 50.5 | 65.1 | 62.9 | 276 | 196 | 21.8 | 31.0 |
 
+## The reworked calibration path
+
+The runs above were made before the comparator and the steering switches were reworked (the design notes' section on calibration: no integration capacitor, 1 um per LSB steering switches at L = 0.13 um, clamps with half the tail current and short pairs and mirrors, a PMOS half in the CMP select switch, the sink's gate cut from VNB outside calibration). We then ran the core benches, the trim search and the block benches once more at every crossing, on the circuit with both changes. All figures are schematic with the unit array as schematic.
+
+### Core benches
+
+Command (28 min 23 s on 6 of 8 shared cores, 167 CPU minutes):
+
+    make crossings JOBS=6
+
+It runs linearity, linearity_out, stability, comparator, system and trim_search at the sixteen crossings. Every run gave its figures, and every row that these benches judge is met at every crossing. The comparator_offset row gives the trip points with -10 and +10 mV on the latch input, and the pm rows the 0 and 5 pF values.
+
+| Row | ff_low_hot | ff_low_cold | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot | ss_bcs_cold | ss_bcs_hot | ff_wcs | ss_high_cold | ss_high_hot | sf_high_cold | sf_high_hot | fs_high_cold | fs_high_hot | ff_high_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dnl (LSB) | 0.001447 | 0.001907 | 0.00241 | 0.002496 | 0.00295 | 0.001934 | 0.007148 | 0.002773 | 0.002897 | 0.002082 | 0.002693 | 0.001506 | 0.003535 | 0.001976 | 0.002063 | 0.001279 |
+| trimmed_fs (%) | 0.08608 | 0.3618 | -0.1636 | -0.06598 | 0.4628 | 0.02502 | 0.3123 | 0.1648 | 0.3194 | 0.07452 | 0.3189 | -0.003419 | 0.1682 | -0.1312 | 0.3677 | 0.5451 |
+| search_cycles (cycles) | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| pm_servo_ref (deg) | 82.66 / 82.66 | 73.13 / 73.12 | 68.97 / 68.96 | 82.57 / 82.57 | 68.15 / 68.15 | 82.89 / 82.89 | 74.2 / 74.2 | 82.82 / 82.82 | 81.53 / 81.52 | 65.21 / 65.22 | 82.67 / 82.66 | 68.9 / 68.89 | 83.09 / 83.08 | 68.21 / 68.22 | 83.51 / 83.51 | 73.2 / 73.2 |
+| pm_servo_out (deg) | 80.27 / 80.34 | 82.67 / 82.7 | 86.54 / 86.58 | 83.29 / 83.34 | 87.06 / 87.08 | 83.48 / 83.52 | 81.88 / 81.88 | 79.92 / 79.99 | 88.57 / 88.59 | 93.07 / 93.08 | 88.02 / 88.05 | 88.91 / 88.94 | 84.82 / 84.86 | 89.57 / 89.58 | 85.08 / 85.11 | 84.85 / 84.87 |
+| supply_current (uA) | 150.9 | 147.7 | 141.1 | 145 | 142.1 | 145.7 | 136.7 | 140.5 | 161.4 | 148.5 | 151.3 | 153.7 | 155.9 | 154.5 | 156.8 | 160.5 |
+| function_typical (count) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| function (count) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dnl_out_extremes (LSB) | 0.001778 | 0.001942 | 0.002463 | 0.00211 | 0.002652 | 0.002457 | 0.007898 | 0.001892 | 0.006679 | 0.00151 | 0.004359 | 0.001207 | 0.002369 | 0.001328 | 0.002381 | 0.001112 |
+| inl_out_extremes (LSB) | 0.03677 | 0.04207 | 0.04934 | 0.04365 | 0.06056 | 0.03846 | 0.1291 | 0.04245 | 0.1719 | 0.0384 | 0.09967 | 0.02944 | 0.06194 | 0.0348 | 0.06192 | 0.02695 |
+| comparator_offset (nA) | -48.75 / 56.92 | -42.4 / 22.23 | -35.32 / 19.36 | -55.96 / 39.79 | -34.01 / 14.87 | -38.99 / 35.21 | -43.27 / 23.11 | -41.37 / 28.91 | -53.31 / 46.88 | -38 / 10.92 | -52.24 / 28.04 | -53.45 / 24.93 | -62.2 / 37.76 | -41.61 / 13.17 | -50.47 / 41.64 | -57.33 / 29.19 |
+| inl_out_nominal (LSB) | 0.03677 | 0.04207 | 0.04934 | 0.04365 | 0.06056 | 0.03846 | 0.1291 | 0.04245 | 0.1719 | 0.0384 | 0.09967 | 0.02944 | 0.06194 | 0.0348 | 0.06192 | 0.02695 |
+| pm_dump_follower (deg) | 74.19 / 74.19 | 73.21 / 73.21 | 75.52 / 75.52 | 76.39 / 76.39 | 76.06 / 76.06 | 76.74 / 76.74 | 74.98 / 74.98 | 75.81 / 75.81 | 76.09 / 76.09 | 76.55 / 76.55 | 77.32 / 77.32 | 74.14 / 74.14 | 75.22 / 75.22 | 74.64 / 74.64 | 75.51 / 75.51 | 71.77 / 71.77 |
+| pm_vcm_buffer (deg) | 85.06 / 85.06 | 89.75 / 89.75 | 91.65 / 91.65 | 87.08 / 87.08 | 91.6 / 91.6 | 88.37 / 88.37 | 90.54 / 90.54 | 87.12 / 87.12 | 87.51 / 87.51 | 92.67 / 92.67 | 88.68 / 88.68 | 90.11 / 90.11 | 86.01 / 86.01 | 91.23 / 91.23 | 86.87 / 86.87 | 87.76 / 87.76 |
+
+The trim search ran once at each crossing with nominal devices:
+
+| Crossing | trimmed_fs_pct (%) | untrimmed_error_pct (%) | trim_code | decisions_against_excess | cmp_swing_mv (mV) |
+|---|---|---|---|---|---|
+| ff_low_hot | +0.121 | -0.645 | 33 | 0 | 55.3 |
+| ff_low_cold | +0.369 | -0.425 | 33 | 0 | 64.1 |
+| sf_low_cold | -0.158 | -0.164 | 32 | 0 | 67.2 |
+| sf_low_hot | -0.031 | -0.835 | 33 | 0 | 64.9 |
+| fs_low_cold | +0.469 | -0.324 | 33 | 0 | 82.4 |
+| fs_low_hot | +0.061 | -0.726 | 33 | 0 | 62.8 |
+| ss_bcs_cold | +0.319 | -0.473 | 33 | 0 | 63.6 |
+| ss_bcs_hot | +0.193 | -1.363 | 34 | 0 | 60.5 |
+| ff_wcs | +0.347 | +0.319 | 32 | 0 | 65.3 |
+| ss_high_cold | +0.080 | +0.075 | 32 | 0 | 88.3 |
+| ss_high_hot | +0.353 | -0.456 | 33 | 0 | 69.5 |
+| sf_high_cold | +0.002 | -0.003 | 32 | 0 | 72.1 |
+| sf_high_hot | +0.203 | -0.602 | 33 | 0 | 62.1 |
+| fs_high_cold | -0.126 | -0.131 | 32 | 0 | 74.8 |
+| fs_high_hot | +0.402 | -0.384 | 33 | 0 | 59.9 |
+| ff_high_cold | +0.552 | -0.243 | 33 | 0 | 61.5 |
+
+Verdict: the comparator's trip point lies between -62.2 nA (sf_high_hot, -10 mV) and +56.9 nA (ff_low_hot, +10 mV) against +/-127 nA. The lowest loop margin is servo_ref's 65.2 deg at ss_high_cold, and the VCM buffer keeps at least 85.1 deg with the lighter CMP. The supply current at code 255 reaches 161.4 uA at ff_wcs. The trim search lands within -0.16 and +0.55 % at every crossing, with every latch decision on the side of the settled excess.
+
+### Clamps and block benches
+
+Command (5 min 33 s on 4 cores, 21 CPU minutes), which also ran the four sign-off corners:
+
+    make blocks JOBS=4
+
+The clamp bench steps 16, 8 and 16 uA of excess into CMP, as described above. Overshoot and ring are for the step from 8 to 16 uA, in percent of the step.
+
+| Corner | Upper overshoot (%) | Upper ring (%) | Lower overshoot (%) | Lower ring (%) | Lower turns | Entry upper / lower (mV) | Level at 16 uA upper / lower (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 0.0 | 1.9 | 1.4 | 2 | 8.3 / 26.9 | 88.9 / 80.0 |
+| slow | 0.9 | 0.7 | 0.3 | 2.0 | 1 | 0.1 / 22.7 | 101.2 / 98.6 |
+| slow_hot | 0.9 | 0.0 | 0.7 | 0.0 | 0 | 0.0 / 16.0 | 105.4 / 96.8 |
+| fast | 0.9 | 0.0 | 0.3 | 0.1 | 0 | 4.8 / 14.9 | 79.5 / 62.2 |
+| ff_low_hot | 0.9 | 0.0 | 0.1 | 0.0 | 0 | 0.8 / 8.4 | 84.5 / 69.9 |
+| ff_low_cold | 1.5 | 0.0 | 3.1 | 1.4 | 2 | 6.2 / 26.5 | 80.5 / 73.4 |
+| sf_low_cold | 1.7 | 0.0 | 1.4 | 1.6 | 2 | 0.2 / 21.5 | 90.6 / 87.7 |
+| sf_low_hot | 1.0 | 0.0 | 0.3 | 0.0 | 0 | 0.1 / 8.7 | 95.7 / 85.1 |
+| fs_low_cold | 0.6 | 1.2 | 2.3 | 1.3 | 2 | 9.1 / 28.6 | 89.0 / 84.0 |
+| fs_low_hot | 0.8 | 0.0 | 0.0 | 0.0 | 0 | 2.8 / 20.1 | 92.6 / 81.3 |
+| ss_bcs_cold | 0.8 | 0.2 | 0.4 | 0.0 | 0 | 0.1 / 3.1 | 88.7 / 87.8 |
+| ss_bcs_hot | 0.9 | 0.0 | 0.6 | 0.0 | 0 | 0.1 / 4.7 | 92.8 / 87.3 |
+| ff_wcs | 1.1 | 0.2 | 0.3 | 0.3 | 0 | 7.8 / 12.4 | 91.5 / 72.0 |
+| ss_high_cold | 1.3 | 0.6 | 8.2 | 1.5 | 2 | 26.5 / 36.1 | 92.0 / 90.4 |
+| ss_high_hot | 1.0 | 0.0 | 1.1 | 1.4 | 2 | 8.1 / 26.5 | 97.7 / 87.0 |
+| sf_high_cold | 1.7 | 0.2 | 7.4 | 1.7 | 2 | 16.7 / 30.4 | 85.4 / 80.4 |
+| sf_high_hot | 1.0 | 0.0 | 0.2 | 0.2 | 0 | 5.8 / 13.9 | 89.8 / 76.5 |
+| fs_high_cold | 1.3 | 0.8 | 10.4 | 1.8 | 2 | 21.8 / 35.7 | 82.9 / 76.1 |
+| fs_high_hot | 1.0 | 0.0 | 0.0 | 0.0 | 0 | 6.7 / 20.8 | 86.7 / 72.2 |
+| ff_high_cold | 1.6 | 0.2 | 2.9 | 2.0 | 2 | 14.3 / 22.5 | 76.0 / 66.5 |
+
+The upper clamp overshoots by at most 1.7 % and the lower one by at most 10.4 % (fs_high_cold), with at most two turning points, against 28 and 81 % before the rework. The clamped level at 16 uA reaches 105.4 mV at slow_hot, 5 mV outside the 100 mV window, where CMP still sits 0.2 V below the dump side's compliance limit. The VCM load deck keeps at least 73.2 deg over 1.5 to 8 pF, and the servo block bench at least 64.4 deg. The run's bias_check, dump_follower and unit_array figures are not repeated here.
