@@ -8,6 +8,8 @@ Each design failure that we met while building the first cut, with its cause and
 - **A staircase from dac_bridge outputs stopped with "timestep too small".** XSPICE bridges set no breakpoint at the start of an edge, so a step of microseconds jumped over a whole 1 ns edge. The lines are PWL sources written by `benches/linearity_codes.py`, whose corners are breakpoints.
 - **The OUT = 0 V sweep lost its operating point at ff, 1.08 V, 85 C.** It stopped at code 152 with the DC sweep. The staircase converged there at every code (linearity_out, 75 s for both sweeps).
 
+- **The staircase against DC.** `make dc_check` runs the staircase and DC operating points of the core at codes 0, 1, 15, 16, 31, 32, 127, 128, 224 and 255 at the four corners (`signoff sim benches/crossings.toml dc_check --corner tt,slow,slow_hot,fast --samples 0 -j 2`, 1 min 51 s wall, 2026-12-24, on the reworked calibration path). The largest difference is 0.0016, 0.0017, 0.0017 and 0.0006 LSB at tt, slow, slow_hot and fast, each at code 1; the other nine codes agree within 5e-5 LSB. A DC point that falls back to a transient operating point fails the run, because ngspice reports success for it.
+
 ## Dump follower
 
 - **Mid-scale INL of 1.42 LSB with OUT at VDD - 0.4 V (ff, wcs passives, 1.32 V, 85 C).** The OUT-side cascodes keep 0.4 V - (VDD - VREF) - V_R of VDS, 0.106 V or 3.4 UT at that crossing, so they need about 1.5 mV more VSG than the dump-side ones, whose drains sat near 0.4 V. Every OUT-side branch lost 2%. The dump follower now holds the dump bus at V(OUT) and the dump-side switches are as wide as the OUT-side ones, so both sides of every pair see one drain voltage. The INL at the top of the OUT range fell to 0.16 LSB at that crossing and 0.05 LSB at slow_hot (from 1.04).
@@ -20,12 +22,15 @@ Each design failure that we met while building the first cut, with its cause and
 - **Servo_ref loop gain read about +3.5 dB, flat.** The first loop-gain bench opened servo_ref at INP only. VREF is a high-impedance rppd drop and follows RD through Rsh, so the INN path closed a second, positive loop. The stability benches now open both inputs, hold INN's gate at AC ground and take the loop as -(v(RD) - v(VREF)) / v(INP).
 - **Op-amp DC gain 56 to 59 dB.** The NMOS output conductance at low VDS dominated (gds/I of 0.4 to 0.7 per volt at L = 1 to 2 um). The input pair went to L = 12 um and the output sink to L = 4 um, which gives 62 to 64 dB. At slow_hot, t = 63 the gain is still 56 dB because VG sits at 0.18 V and the sink leaves saturation.
 - **Input-pair VDS margin 41 mV at slow** with a longer PMOS load. The load went back to 16u/1u in weak inversion (87 mV margin).
+- **Servo_ref had 59.3 deg at slow and crossed at 0.77 MHz at fast.** MOUT's gate capacitance at L = 1 um loaded the first stage. At L = 0.5 um, with the Miller capacitor at l = 11 um (0.20 pF for servo_ref, 0.55 pF for servo_out), slow has 64.8 deg and fast crosses at 0.84 MHz (crossings record, loops at both supply ends).
+- **Servo_ref's sink left saturation at ss_bcs_hot.** With VG at 0.22 V and VDsat 0.18 V the loop gain fell to 22 dB in the block bench. MSINK now takes its gate from a diode of its own fed from one NB unit, and runs at a quarter of its former current density (VDsat 0.145 V). At trim 63 VG reaches 0.15 V, the floor that the architecture's budgets set, so there is no more room to win there.
 - **One Miller capacitor could not serve both loops.** Servo_out drives about 6 pF of cascode gates and needs 0.6 pF; servo_ref needs 0.22 pF or less to keep its crossover above 0.8 MHz at slow_hot. The servo cell has a `cc_width` parameter (default 33u for servo_out); the core passes 12u to servo_ref.
 
 ## Bias and comparator
 
 - **Clamps never turned on.** The current copies in the clamp gain stages were off by the kit's narrow-width effect (a single 11 um finger copied a 2 um diode 10.4 times instead of 5.5) and by DIBL in L = 1 um PMOS mirrors. Copies now use equal finger widths and L = 2 um PMOS.
-- **Clamp gate stuck at 0.15 V, 135 nA of leakage.** The long offset sink could not pull the gate node down in triode. A short sink (L = 0.5 um) brought the leakage at VCM to about 5 nA at tt. At fast, 85 C it is still 352 nA.
+- **Clamp gate stuck at 0.15 V, 135 nA of leakage.** The long offset sink could not pull the gate node down in triode. A short sink (L = 0.5 um) brought the leakage at VCM to about 5 nA at tt. At fast, 85 C it was still 349 nA, which the calibration rework below brought to 19 nA.
+- **VCM buffer at 38.6 deg while sourcing 16 uA at fast.** Its second stage ran at 24 uA, and sourcing 16 uA through the reset switch left MNCS with 6.7 to 8 uA, which put the output pole, loaded by CMP and the dump bus, near the crossover. The second stage now runs at 48 uA with a 1.4 pF Miller capacitor. The loop closes inside the bias cell, so the stability bench opens it by scaling XMPB to nothing and driving an equal bench device on its drain and source through the usual break, and it voids the run if their currents differ by more than 1 %. The buffer draws 24 uA more, in calibration only.
 - **Reference sink 5% high 1 us after CAL rises.** Its 255 units release gate charge onto VNB, which carries about 55 pF on 8 uA. The logic keeps CAL high through reset, so the sink has settled long before the first decision; the comparator bench still shows 120 to 440 nA of error on a decision made 1 us after CAL rises.
 - **Floating nodes while CAL is low.** CMP, the clamp tails and gates, the latch tail and the VCM buffer were held only by leakage in normal mode. Besides being a poor off state, they made almost every DC sweep point fall back to gmin stepping. Each is now pulled to a rail by a small switch while CAL is low.
 
@@ -67,24 +72,24 @@ The comparator and the trim search were first judged on benches that idealised t
 
 ## Model
 
-The model bench (`benches/model.py`) runs five block decks at the corner that signoff gives it, fits the model's parameters, runs the model in Icarus over all 256 codes and the trim search, and compares its INL with the transistor sweep. The figures below are `signoff sim signoff/bietra.toml model --corner NAME --samples 0`, schematic with the extracted array.
+The model bench (`model/benches/model_bench.py`) takes every parameter from block decks at the corner that signoff gives it: bias with the mirror, both servos and the comparator (IB at each trim state, M2 against M1, the reference sink), the array with current_cells and an ammeter in every branch (weights, each side's drain characteristic, leakage), the dump follower with its select switch fed by the array's own branches, and the next stage. It runs no core for a parameter, and compares the model's INL with the core's 256-code sweep.
 
-- **A model of weights and one output conductance captured a tenth of the bow.** The first model took each branch's current alone into the next stage and the full-scale slope against V(OUT) from the compliance sweep. Its INL at tt was 0.003 LSB against the transistors' 0.025, and 0.09 against 0.21 at slow (agreement 0.18 LSB at slow, against 0.25). The sum of the single branches exceeded code 255 by 0.087 LSB at tt, so superposition failed. The servo holds the total at the summing node, so the full-scale slope is near zero and says nothing about how the total divides between OUT and the dump bus. That split is what moves: with the dump bus on the follower's floor, its cascodes have less VDS than those on OUT.
-- **A linear drain sensitivity overcorrected at fast.** A single conductance fitted to the single branches gave a bow at fast that the transistors do not have (model 0.047, transistors 0.015 LSB). A code-32 sweep with OUT forced showed why: the ratio of OUT-side to dump-side current per unit stays flat while OUT is low and falls only as the dump bus nears the top of its range. The steering factor is now f(V) = 1 + G V - A exp((V - V_top)/s), fitted to the split at codes 32, 128 and 224 over the OUT range, and each code shares the conserved total as N f(V_OUT) against (255 - N) f(V_DUMP).
-- **The follower bench's floor missed the select switch.** The dump follower bench senses SINK directly, so its floor (0.51 V at slow, 64 uA) lacks the transmission gate's drop; the dump bus sat at 0.63 V in the core. The floor is now fitted to the dump bus of the steering sweeps (OUT at 0 V), and its corner with the tracking line is rounded over a fitted width, because the transistor sweep showed the dump bus 14 to 32 mV above OUT at codes 160 to 192 where a hard maximum put it on OUT.
-- **Single-branch weights inherited the curve's error.** Small branches alone left OUT near 0.1 V, where the fitted curve is least accurate, and their weights came out 0.04 LSB low in total against a segment. The branches are now measured with OUT held at VDD - 0.4 V, where the follower tracks and both sides see one drain voltage.
-- **The steering fit read a mismatch sample's segments as nominal.** Over 40 samples at fast the agreement reached 0.33 LSB (sample 8), because the fit took each code's OUT share as N/255 while the sample's segments differ by a few tenths of an LSB, and the curve absorbed that difference. The fit now weights each code's split by the segments measured with OUT at VDD - 0.4 V. Over the same 40 samples (`signoff sim benches/crossings.toml model --corner slow,fast --samples 40`, 9 min on 7 cores) the agreement lies between 0.042 and 0.074 LSB at slow and between 0.024 and 0.040 LSB at fast.
-
-In the clean-clone CI run of 2026-12-23 the agreement is 0.0061, 0.054, 0.011 and 0.027 LSB at tt, slow, slow_hot and fast. The model still places the slow bow's peak 0.05 LSB low, because the fitted floor sits 14 mV under the dump bus near code 64.
+- **A model of weights and one output conductance captured a tenth of the bow.** The first model took each branch's current alone into the next stage and the full-scale slope against V(OUT). Its agreement was 0.18 LSB at slow. The servo holds the total at the summing node, so the slope says nothing about how the total divides between OUT and the dump bus, and that split is what moves.
+- **A model fitted to the core judged nothing.** The next model fitted its steering curve and dump floor to sweeps of the whole core, the same core that it was compared with, and agreed within 0.006 to 0.054 LSB. The parameters now come from the blocks, and each branch takes I_S W_k f(V_k) / sum of W_j f(V_j) over all 13 branches, where f is the measured drain characteristic of a steering pair on that branch's side.
+- **Fitted curves missed the slow bow.** Analytic steering curves, and a rounded-maximum follower fitted to five codes, gave 0.04 to 0.09 LSB at slow, because at codes 32 and 128 the follower tracks OUT at about half gain over 0.4 to 0.6 V. The model now interpolates the measured block curves, and the follower is swept at nine codes (0.017 LSB at slow).
+- **The model bowed at fast where the transistors do not.** Curves taken from the OUT and dump source currents carried up to 32 nA of junction leakage. They come from the branch ammeters now, and the leakage is a term of its own.
+- **Full scale was 0.36 % high at fast.** At 85 C the comparator's gates on VNB draw about 30 nA, which the IREF branch then lacks, so the bias deck carries the comparator as its real load.
+- **The next stage followed a square law 30 to 50 mV off.** Its law is now V = VT + S ln(exp(sqrt(I/I0)) - 1), within 2 to 3 mV, and lives once, in `model/benches/next_stage.sv`.
+- **Agreement over mismatch samples means nothing now.** The block decks and the core's sweep draw their mismatch separately, so one sample compares two unrelated draws (0.18 to 0.45 LSB over 40 samples at slow). The row is judged on nominal devices, and the model mismatch record draws its own sigmas.
 
 ## Logic flow
 
-- **Global density items on the block alone.** The kit's KLayout deck reports 15 items of its density and fill-coverage rules (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate-poly fill) on the 127 um block. The flow's own fill left 13, so we kept the run without it. These rules are met by the chip's fill over the whole die, and the flow bench leaves their items out of flow_violations and prints their number on a note line. Every other rule is counted.
+- **Global density items on the block alone.** The kit's KLayout deck reports 15 items of its density and fill-coverage rules (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate-poly fill) on the 127 um block. The flow's own fill left 13, so we kept the run without it. These rules are met by the chip's fill over the whole die. The flow bench leaves their items out of flow_violations, prints their number on a note line, and the exclusion stands as the row flow_chip_density in `signoff/pending`. Every other rule is counted.
+- **The logic draws no current in d_cosim.** Its power comes from the flow instead: OpenROAD's report_power on the routed block at the typical Liberty (1.2 V, 25 C), with activities set in `flow/power.tcl`. It gives 2.79 uW (2.32 uA) in normal use and 4.37 uW (3.64 uA) with the trim search running (`signoff sim signoff/bietra.toml flow`, 2026-12-24). The figures are vectorless, from those activities rather than a simulated search.
 
 ## Open
 
-
-- **Servo_ref crossover at fast** is 0.77 MHz, just under the 0.8 MHz that one-cycle settling asks for, and 0.51 MHz at the crossing of ss transistors with bcs passives at 85 C, where VG sits at 0.22 V and the output sink leaves saturation. The trim still settles there (crossings record). Its phase margin at slow is 59.3 deg, the lowest of any loop.
-- **Clamp excursion** is 104 mV at tt and 108 mV at slow_hot for a 16 uA difference, against the 100 mV window, and the clamps carry only 12 uA at 100 mV at slow_hot.
-- **The model's slow bow** peaks 0.05 LSB below the transistors' near code 64, because the fitted floor of the dump bus sits 14 mV under it there. The agreement of 0.054 LSB is the largest of the four corners.
-- **The model record draws no comparator offset.** In the comparator_offset row a 10 mV latch offset moves the trip point by at most 83 nA, against the 127 nA that 0.2 % of full scale allows.
+- **Servo_ref crossover** is 0.78 MHz at ff_low_hot and 0.70 MHz at ss_bcs_hot, under the 0.8 MHz that one-cycle settling after a 12.5 % step asks for, because M1's gain from VG is lowest there. Raising it costs margin at slow. The trim settles at both crossings (crossings record).
+- **Clamp levels** reach 105 mV above VCM for 16 uA at slow_hot, 5 mV outside the 100 mV window. The dump side now stays in compliance up to 0.25 V above VCM at slow, so the window is no longer what limits the DAC.
+- **The reset switch at cold ss** carries only 7.8 uA of a 16 uA excess while CRST is high, because both its devices barely conduct at mid-rail at 1.08 V and -40 C. CMP then sits up to 75 mV from VCM at the release and the clamp takes the rest. Decisions at that excess are far from the trip point and come out right; the VCM buffer's 16 uA case is not reached there.
+- **The model record draws no comparator offset.** The comparator_offset row puts the trip point within -62 and +57 nA over every corner and crossing with 10 mV on the latch, against the 127 nA that 0.2 % of full scale allows.
