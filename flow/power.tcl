@@ -1,25 +1,7 @@
 # Post-route power at the typical corner: the final database with the flow's
 # extracted parasitics, the project's SDC (1 MHz clock) and one activity set.
-foreach name {PLATFORM_DIR RESULTS_DIR BIETRA_SDC BIETRA_ACTIVITY BIETRA_LIBERTY BIETRA_REPORT} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts "error: $name is not set"
-    exit 1
-  }
-}
-
-read_lef $::env(PLATFORM_DIR)/lef/sg13g2_tech.lef
-read_lef $::env(PLATFORM_DIR)/lef/sg13g2_stdcell.lef
-read_liberty $::env(BIETRA_LIBERTY)
-read_db $::env(RESULTS_DIR)/6_final.odb
-
-set ::clock_tree_built 1
-read_sdc $::env(BIETRA_SDC)
-read_spef $::env(RESULTS_DIR)/6_final.spef
-
-if {[llength [all_clocks]] != 1} {
-  puts "error: expected one clock, found [llength [all_clocks]]"
-  exit 1
-}
+set required {BIETRA_ACTIVITY}
+source [file join [file dirname [info script]] routed.tcl]
 
 proc outputs {pattern} {
   set pins [get_pins $pattern/Q]
