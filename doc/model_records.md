@@ -10,70 +10,70 @@ The block decks and the core's sweep are separate netlists, so signoff's seed dr
 
 | Sigma from the block runs | Value |
 |---|---|
-| SIGMA_T | 0.1771 % |
-| SIGMA_B16 | 0.2571 % |
-| SIGMA_L3 | 0.4246 % |
-| SIGMA_L2 | 0.9685 % |
-| SIGMA_L1 | 1.2039 % |
-| SIGMA_L0 | 2.1485 % |
-| SIGMA_LT | 2.4111 % |
-| SIGMA_LEG_FIXED | 2.0655 % |
-| SIGMA_LEG_0 | 0.9122 % |
-| SIGMA_LEG_1 | 1.0590 % |
-| SIGMA_LEG_2 | 1.4741 % |
-| SIGMA_LEG_3 | 0.9438 % |
+| SIGMA_T | 0.1778 % |
+| SIGMA_B16 | 0.2578 % |
+| SIGMA_L3 | 0.4226 % |
+| SIGMA_L2 | 0.9644 % |
+| SIGMA_L1 | 1.2030 % |
+| SIGMA_L0 | 2.1302 % |
+| SIGMA_LT | 2.4020 % |
+| SIGMA_LEG_FIXED | 2.0779 % |
+| SIGMA_LEG_0 | 0.9125 % |
+| SIGMA_LEG_1 | 1.0598 % |
+| SIGMA_LEG_2 | 1.4734 % |
+| SIGMA_LEG_3 | 0.9435 % |
 | SIGMA_LEG_4 | 0.6173 % |
-| SIGMA_LEG_5 | 0.4952 % |
-| SIGMA_SINK | 0.2458 % |
-| SIGMA_MIRROR | 0.8147 % |
+| SIGMA_LEG_5 | 0.4951 % |
+| SIGMA_SINK | 0.2761 % |
+| SIGMA_MIRROR | 0.6757 % |
 
-The nominal model agreed with the transistor INL within 0.017 LSB. Over the 40 block-run samples inl_error_lsb lay between 0.113 and 0.451 LSB (mean 0.232).
+The nominal model agreed with the transistor INL within 0.010 LSB. Over the 40 block-run samples inl_error_lsb lay between 0.130 and 0.434 LSB (mean 0.251).
 
 | Figure over the model samples | Value |
 |---|---|
 | samples | 1000 |
 | monotonic with DNL of 0.9 LSB or less | 100.0 % |
 | DNL of 0.5 LSB or less | 100.0 % |
-| worst DNL | 0.377 LSB |
-| worst INL | 0.530 LSB |
-| INL mean + 3 sigma | 0.468 LSB |
-| trimmed full scale, mean and sigma | +0.057 %, 0.328 % |
-| trimmed full scale, lowest and highest | -0.909 %, +1.015 % |
+| worst DNL | 0.378 LSB |
+| worst INL | 0.427 LSB |
+| INL mean + 3 sigma | 0.357 LSB |
+| trimmed full scale, mean and sigma | +0.073 %, 0.365 % |
+| trimmed full scale, lowest and highest | -1.026 %, +1.111 % |
 | trimmed full scale outside +/-2 % | 0 |
-| trim codes used | 24 to 38 |
+| trim codes used | 26 to 39 |
 
 ## fast
 
 | Sigma from the block runs | Value |
 |---|---|
-| SIGMA_T | 0.1708 % |
-| SIGMA_B16 | 0.2460 % |
-| SIGMA_L3 | 0.4007 % |
-| SIGMA_L2 | 0.8415 % |
-| SIGMA_L1 | 0.9865 % |
-| SIGMA_L0 | 1.6162 % |
-| SIGMA_LT | 1.8525 % |
-| SIGMA_LEG_FIXED | 2.6765 % |
-| SIGMA_LEG_0 | 0.8173 % |
-| SIGMA_LEG_1 | 0.9935 % |
-| SIGMA_LEG_2 | 1.2492 % |
+| SIGMA_T | 0.1701 % |
+| SIGMA_B16 | 0.2459 % |
+| SIGMA_L3 | 0.3997 % |
+| SIGMA_L2 | 0.8348 % |
+| SIGMA_L1 | 0.9846 % |
+| SIGMA_L0 | 1.6135 % |
+| SIGMA_LT | 1.8496 % |
+| SIGMA_LEG_FIXED | 2.6884 % |
+| SIGMA_LEG_0 | 0.8169 % |
+| SIGMA_LEG_1 | 0.9939 % |
+| SIGMA_LEG_2 | 1.2483 % |
 | SIGMA_LEG_3 | 0.8309 % |
-| SIGMA_LEG_4 | 0.4906 % |
-| SIGMA_LEG_5 | 0.3881 % |
-| SIGMA_SINK | 0.1711 % |
-| SIGMA_MIRROR | 1.7263 % |
+| SIGMA_LEG_4 | 0.4903 % |
+| SIGMA_LEG_5 | 0.3884 % |
+| SIGMA_SINK | 0.1899 % |
+| SIGMA_MIRROR | 1.6295 % |
 
-The nominal model agreed with the transistor INL within 0.004 LSB. Over the 40 block-run samples inl_error_lsb lay between 0.095 and 0.439 LSB (mean 0.220).
+The nominal model agreed with the transistor INL within 0.001 LSB. Over the 40 block-run samples inl_error_lsb lay between 0.129 and 0.406 LSB (mean 0.234).
 
 | Figure over the model samples | Value |
 |---|---|
 | samples | 1000 |
 | monotonic with DNL of 0.9 LSB or less | 100.0 % |
 | DNL of 0.5 LSB or less | 100.0 % |
-| worst DNL | 0.357 LSB |
-| worst INL | 0.336 LSB |
+| worst DNL | 0.356 LSB |
+| worst INL | 0.331 LSB |
 | INL mean + 3 sigma | 0.287 LSB |
-| trimmed full scale, mean and sigma | -0.282 %, 0.274 % |
-| trimmed full scale, lowest and highest | -1.245 %, +0.523 % |
+| trimmed full scale, mean and sigma | +0.253 %, 0.293 % |
+| trimmed full scale, lowest and highest | -0.585 %, +0.998 % |
 | trimmed full scale outside +/-2 % | 0 |
 | trim codes used | 22 to 44 |
