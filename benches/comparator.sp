@@ -123,9 +123,12 @@ let const.switch_current = @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.x
 setplot const
 echo "dac $&dac A, sink $&sink A, clamp net $&clamp_net A, clamp sum $&clamp_sum A, reset switch $&switch_current A"
 
-* BISECTION OVER THE PROBE, 10 STEPS OVER 0 TO 2 UA
-* pass 0: nominal, pass 1: +10 mV on latch input XMPI1, pass 2: -10 mV
+* BISECTION OVER THE PROBE
+* pass 0: nominal, 9 steps over 0 to 2 uA; passes 1 and 2: +10 and -10 mV on
+* latch input XMPI1, 7 steps over 0.5 uA about the nominal trip. Every pass
+* ends within 4 nA, and a trip at either end of its range fails the run.
 let trip = vector(3)
+let nominal = 0
 let decision = 0
 let pass = 0
 alter @vcrst[pwl] = [ 0 $&high 100n $&high 101n 0 ]
@@ -137,10 +140,19 @@ while pass < 3
   if pass = 2
     alter @n.xdut.xcomparator.xmpi1.nsg13_lv_pmos[delvto] = -0.01
   end
-  let low = 0
-  let high_probe = 2e-6
+  if pass = 0
+    let low = 0
+    let high_probe = 2e-6
+    let steps = 9
+  else
+    let low = const.nominal - 0.25e-6
+    let high_probe = const.nominal + 0.25e-6
+    let steps = 7
+  end
+  let range_low = low
+  let range_high = high_probe
   let step = 0
-  while step < 10
+  while step < steps
     let middle = (low + high_probe) / 2
     alter iprobe dc = $&middle
     tran 2n 1.1u
@@ -154,11 +166,14 @@ while pass < 3
     end
     let step = step + 1
   end
-  if low = 0 | high_probe = 2e-6
+  if low = range_low | high_probe = range_high
     echo "error: the trip point lies outside the probe's range in pass $&pass"
     quit 1
   end
   let const.level = (low + high_probe) / 2
+  if pass = 0
+    let const.nominal = const.level
+  end
   alter iprobe dc = $&level
   alter @vcrst[pwl] = [ 0 $&high 1u $&high ]
   op

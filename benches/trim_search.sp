@@ -71,7 +71,7 @@ save v(CLK) v(RST_N) v(DONE) i(vout) i(viref) v(xdut.cstb) v(xdut.crst) v(xdut.c
 + @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
 + @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint]
 * Steps of up to 50 ns where nothing switches, as in the system bench.
-tran 2n 17.5u 0 50n
+tran 2n 17u 0 50n
 let half = supply / 2
 meas tran t_reset when v(RST_N) = half rise = 1
 let switch_current = @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids]
@@ -129,8 +129,8 @@ foreach line trim0 trim1 trim2 trim3 trim4 trim5
   let trim_code = trim_code + weight * (level gt half)
   let weight = weight * 2
 end
-meas tran full_scale avg i(vout) from = 16.5u to = 17.5u
-meas tran reference avg i(viref) from = 16.5u to = 17.5u
+meas tran full_scale avg i(vout) from = 16.5u to = 17u
+meas tran reference avg i(viref) from = 16.5u to = 17u
 let trimmed_fs_pct = (full_scale / (255 * reference / 32) - 1) * 100
 echo "normal mode at trim $&trim_code: full_scale $&full_scale A, iref $&reference A"
 
