@@ -20,9 +20,24 @@ def fail(message):
     sys.exit(1)
 
 
+def project_text(path):
+    """A project file with its own $ROOT includes inlined and $ROOT spelled out.
+
+    ngspice expands $ROOT only in .include lines, and the d_cosim model of
+    spice/bietra.spice names the logic's image inside a string.
+    """
+    lines = []
+    for line in path.read_text().split("\n"):
+        if line.startswith(".include $ROOT/"):
+            lines.extend(project_text(ROOT / line.split("$ROOT/", 1)[1].strip()).split("\n"))
+        else:
+            lines.append(line.replace("$ROOT/", f"{ROOT}/"))
+    return "\n".join(lines)
+
+
 def deck_text(deck):
     """The deck with signoff's header and netlist included after its title line."""
-    title, _, body = (ROOT / deck).read_text().partition("\n")
+    title, _, body = project_text(ROOT / deck).partition("\n")
     lines = []
     for line in body.split("\n"):
         if line.lower().startswith((".include $signoff_header", ".include $signoff_netlist")):

@@ -4,12 +4,13 @@ Bietra trim search: the logic's search through the comparator, then full scale i
 .include $ROOT/benches/include/reference.spice
 
 * CLOCK AND RESET
-* RST_N rises at 1.5 us. The first two rising edges after it are taken by the
-* reset synchroniser, and DONE rises 14 cycles after it.
+* CAL rises on the first clock edge at 0.5 us and RST_N at 1.25 us, between
+* two rising edges. The next two edges are taken by the reset synchroniser,
+* and DONE rises on the 14th.
 vclk drive_clk 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 r_clk drive_clk CLK 1k
 c_clk CLK 0 20f
-vrst drive_rst 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vrst drive_rst 0 pwl(0 0 1.25u 0 1.251u {vdd})
 r_rst drive_rst RST_N 1k
 c_rst RST_N 0 20f
 
@@ -77,11 +78,9 @@ meas tran t_reset when v(RST_N) = half rise = 1
 let switch_current = @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcore.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcore.xcomparator.xmprs.nsg13_lv_pmos[ids]
 
 * TRIALS
-* Each trial's DAC excess is the reset switch current just before CRST falls;
-* its decision is CMPO just before the rising edge that samples it. A decision
-* against the sign of the excess is counted, which is expected within the
-* comparator's offset.
-let against = 0
+* Each trial's DAC excess is the reset switch current just before CRST falls,
+* and its decision is CMPO just before the rising edge that samples it. The
+* trim_restart bench compares the excess at release with the settled one.
 let cmp_swing_mv = 0
 let trial = 1
 while trial <= 6
@@ -104,9 +103,6 @@ while trial <= 6
   let larger = decision gt half
   let swing_mv = max(cmp_peak - vcm, vcm - cmp_dip) * 1000
   echo "trial $&trial: trim $&trim switch_current $&excess A decision $&larger swing $&swing_mv mV"
-  if (excess gt 0) ne larger
-    let against = against + 1
-  end
   if swing_mv gt cmp_swing_mv
     let cmp_swing_mv = swing_mv
   end
@@ -144,7 +140,6 @@ echo "trimmed_fs_pct = $&trimmed_fs_pct"
 echo "untrimmed_error_pct = $&untrimmed_error_pct"
 echo "trim_code = $&trim_code"
 echo "search_cycles = $&search_cycles"
-echo "decisions_against_excess = $&against"
 echo "cmp_swing_mv = $&cmp_swing_mv"
 .endc
 .end

@@ -33,8 +33,9 @@ T {CLAMP BIAS} -620 1720 0 0 0.4 0.4 {}
 T {pass gate to VNC} -490 1300 0 0 0.2 0.2 {}
 T {cascode gate to
 VNC during CAL} -170 1240 0 0 0.2 0.2 {}
-T {sink and bias off
-while CAL low} 150 1240 0 0 0.2 0.2 {}
+T {sink and bias off while
+CAL low, slowly, after
+VNBL has left VNB} 150 1240 0 0 0.2 0.2 {}
 T {cascode at the input's
 density of 0.25 uA per um} 470 1245 0 0 0.2 0.2 {}
 T {255 units of 0.6u x 18u
@@ -458,7 +459,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 380 1270 0 0 {name=MCREF l=1u w=255u ng=51 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1430 0 0 {name=MBREF l=18u w=153u ng=255 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 1270 0 0 {name=MSNR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 1270 2 1 {name=MSPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1270 0 0 {name=MSDR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1270 0 0 {name=MSDR l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 800 1210 0 0 {name=CWIRE m=1 value=0.2p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 2 1 {name=MNRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1100 0 0 {name=MPRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -653,19 +654,42 @@ C {lab_pin.sym} 2080 1130 0 1 {name=l144 lab=GP}
 T {bleed: holds GP at VDD
 until the copy passes
 a few hundred nA} 1880 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2000 0 0 {name=MSNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2000 0 0 {name=MSNB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 2000 0 0 {name=l145 lab=CAL_BUF}
 C {lab_pin.sym} 1720 1970 0 1 {name=l146 lab=VNB}
 C {lab_pin.sym} 1720 2030 0 1 {name=l147 lab=VNBL}
 C {lab_pin.sym} 1720 2000 0 1 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2000 0 0 {name=MSDNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2000 0 0 {name=MSREP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 2000 0 0 {name=l149 lab=CAL_B}
 C {lab_pin.sym} 2120 1970 0 1 {name=l150 lab=VNBL}
-C {lab_pin.sym} 2120 2030 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 2120 2030 0 1 {name=l151 lab=VREP}
 C {lab_pin.sym} 2120 2000 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2160 0 0 {name=MRB l=18u w=2.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 2160 0 0 {name=l202 lab=VNB}
+C {lab_pin.sym} 2520 2130 0 1 {name=l203 lab=RP}
+C {lab_pin.sym} 2520 2190 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 2520 2160 0 1 {name=l205 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2000 0 0 {name=MRP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 2000 0 0 {name=l206 lab=RP}
+C {lab_pin.sym} 2520 1970 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 2520 2030 0 1 {name=l208 lab=RP}
+C {lab_pin.sym} 2520 2000 0 1 {name=l209 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 2000 0 0 {name=MRPC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 2000 0 0 {name=l210 lab=RP}
+C {lab_pin.sym} 2920 1970 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 2920 2030 0 1 {name=l212 lab=VREP}
+C {lab_pin.sym} 2920 2000 0 1 {name=l213 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 2160 0 0 {name=MRD l=18u w=2.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 2160 0 0 {name=l214 lab=VREP}
+C {lab_pin.sym} 2920 2130 0 1 {name=l215 lab=VREP}
+C {lab_pin.sym} 2920 2190 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 2920 2160 0 1 {name=l217 lab=VSS}
 T {SINK GATE} 1680 1880 0 0 0.4 0.4 {}
-T {passes VNB in calibration: the sink's
-25 pF gate is cut from VNB before its
-channel collapses, so CAL falling
-leaves IB alone} 1760 2050 0 0 0.2 0.2 {}
-T {sink gate at VSS while CAL low} 2160 2050 0 0 0.2 0.2 {}
+T {passes VNB in calibration, wide so
+that the sink's channel charge at CAL
+rising reaches VNB at once} 1760 2050 0 0 0.2 0.2 {}
+T {replica while CAL low: its channel
+charge at CAL falling goes here, and
+VNBL meets VNB within mV at CAL rising} 2160 2050 0 0 0.2 0.2 {}
+T {four sink units at 1 uA} 2560 2220 0 0 0.2 0.2 {}
+T {copies the sink's own density} 2960 2220 0 0 0.2 0.2 {}
