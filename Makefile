@@ -67,6 +67,11 @@ crossings: all
 	signoff sim $(RECORDS) linearity linearity_out stability comparator system trim_search \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings
 
+# Each block of the core on its own supply at code 255, for the datasheet's supply table.
+.PHONY: block_supply
+block_supply: all
+	signoff sim $(RECORDS) block_supply --corner tt --samples 0 --out build/sim/block_supply
+
 # The staircase against DC operating points at ten carry codes, two corners at a time.
 .PHONY: dc_check
 dc_check: all

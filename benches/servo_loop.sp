@@ -28,8 +28,8 @@ rib rd vss 10meg
 
 * DUT
 xmirror vdd vg rd s mirror
-xservo_ref vdd_ref vss rd_sense vref_sense vg nb servo cc_width=12u
-xservo_out vdd_out vss vref s_sense vcas nb servo
+xservo_ref vdd_ref vss rd_sense vref_sense vg nb servo cc_width=14u sink_units=5 mout_fingers=8
+xservo_out vdd_out vss vref s_sense vcas nb servo cc_width=33u sink_units=3 mout_fingers=5
 
 * LOOP BREAKS
 * VREF follows RD through Rsh, so servo_ref is opened at both inputs and

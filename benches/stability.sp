@@ -16,8 +16,8 @@ Bietra loop gains: both servos at trim 0, 32 and 63, the dump follower and the V
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CRST CSTB CMPO
 xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL RD VREF NB VNB VNC VCM bias
 xmirror VDD VG RD S mirror
-xservo_ref VDD VSS SENSE_RD SENSE_VREF VG NB servo cc_width=12u
-xservo_out VDD VSS VREF SENSE_S VCAS NB servo
+xservo_ref VDD VSS SENSE_RD SENSE_VREF VG NB servo cc_width=14u sink_units=5 mout_fingers=8
+xservo_out VDD VSS VREF SENSE_S VCAS NB servo cc_width=33u sink_units=3 mout_fingers=5
 xarray S X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 VSS unit_array
 xcells VDD VSS VCAS X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12
 + T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3 CAL OUT DUMP CMP SINK current_cells

@@ -23,8 +23,8 @@ T {L 6u for output
 resistance} 580 470 0 1 0.2 0.2 {}
 T {matches MNA, swings
 gate to 30 mV} 860 470 0 0 0.2 0.2 {}
-T {4.4 uA keeps MF's gm up
-at code 255} 1430 90 0 0 0.2 0.2 {}
+T {matches MPD, 2.7 uA at tt
+keeps MF's gm up at code 255} 1430 90 0 0 0.2 0.2 {}
 T {own well, VSG 0.30 to
 0.55 V at 64 uA} 1430 260 0 0 0.2 0.2 {}
 T {outdrives the 1.1 uA
@@ -204,7 +204,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 860 270 0 1 {name=MPB l=4u w=16u ng=4 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 430 0 1 {name=MNA l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 430 0 0 {name=MNB l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 270 0 0 {name=MF l=0.5u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=MPS l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=MPS l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 980 380 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {capa.sym} 1520 210 0 0 {name=CWSINK m=1 value=50f}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 900 0 0 {name=MCIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

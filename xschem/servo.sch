@@ -14,17 +14,18 @@ T {L 12u for gain, strong inversion for low
 gm and 80 mV VDS margin at slow} 230 -50 0 0 0.2 0.2 {}
 T {four NB units, 4.7 uA at tt} 190 50 0 0 0.2 0.2 {}
 T {L 0.5u: at 1u its gate load on stage1
-cost servo_ref 12 degrees at slow} 850 -310 0 0 0.2 0.2 {}
-T {L 4u for output resistance, 15 uA at tt,
-low density so it stays saturated
-down to OUT = 0.15 V at ss, 85 C} 850 50 0 0 0.2 0.2 {}
-T {0.2 pF at cc_width 12u
+cost servo_ref 12 degrees at slow.
+Fingers scale with the sink's current} 850 -310 0 0 0.2 0.2 {}
+T {L 4u for output resistance, sink_units
+copies of the diode at low density, so it
+stays saturated down to OUT = 0.15 V at ss, 85 C} 850 50 0 0 0.2 0.2 {}
+T {0.23 pF at cc_width 14u
 (servo_ref), 0.55 pF at 33u (servo_out)} 390 -235 0 1 0.2 0.2 {}
-T {41k, zero near the crossover} 430 -130 0 1 0.2 0.2 {}
+T {62k, zero near the crossover} 430 -130 0 1 0.2 0.2 {}
 T {SINK BIAS} 1080 -580 0 0 0.3 0.3 {}
 T {one NB unit} 1140 100 0 0 0.2 0.2 {}
 T {1 uA to the sink diode} 1340 -250 0 0 0.2 0.2 {}
-T {sink diode, MSINK is 12 times} 1340 100 0 0 0.2 0.2 {}
+T {sink diode, 8u/4u, one MSINK unit} 1340 100 0 0 0.2 0.2 {}
 N 0 -460 0 -430 {}
 N 200 -460 200 -430 {}
 N -10 -400 0 -400 {}
@@ -94,11 +95,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 -160 0 0 {name=MINP l=12u w=1.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -160 0 0 {name=MINN l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=MLOAD1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -400 0 1 {name=MLOAD2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MOUT l=0.5u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 0 {name=MSINK l=4u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 520 -110 2 1 {name=RZ w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MOUT l=0.5u w=\{mout_fingers*8u\} ng=\{mout_fingers\} m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 0 {name=MSINK l=4u w=\{sink_units*8u\} ng=\{sink_units*2\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 -110 2 1 {name=RZ w=0.5e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 520 -210 2 0 {name=CC model=cap_cmim w=\{cc_width\} l=11e-6 m=1 spiceprefix=X}
-C {code_shown.sym} -440 260 0 0 {name=PARAMETERS only_toplevel=false value=".param cc_width=33u"}
+C {code_shown.sym} -440 260 0 0 {name=PARAMETERS only_toplevel=false value=".param cc_width=33u sink_units=3 mout_fingers=5"}
 C {lab_wire.sym} 40 -340 0 0 {name=l1 lab=diode}
 C {lab_pin.sym} 10 -100 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 210 -100 0 1 {name=l3 lab=VSS}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname cc_width=@cc_width"
-template="name=x1 cc_width=33u"
+format="@name @pinlist @symname cc_width=@cc_width sink_units=@sink_units mout_fingers=@mout_fingers"
+template="name=x1 cc_width=33u sink_units=3 mout_fingers=5"
 }
 V {}
 S {}

@@ -4,14 +4,14 @@ Bietra model parameters: IB and the summing-node current against the trim
 
 * BIAS, LINEAR MIRROR AND SERVOS
 * The ammeters read M1's current (IB, which the bias legs sink from RD) and
-* M2's (the current into the summing node S). The servos' Miller capacitors
-* carry no current at DC, so servo_ref keeps the cell's default.
+* M2's (the current into the summing node S). The servos take the core's
+* parameters, since the output stage sizes set their offsets.
 xbias VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL RD_LEGS VREF NB VNB VNC VCM bias
 vm1 RD RD_LEGS 0
 xmirror VDD VG RD S_M2 mirror
 vm2 S_M2 S 0
-xservo_ref VDD 0 RD VREF VG NB servo
-xservo_out VDD 0 VREF S VCAS NB servo
+xservo_ref VDD 0 RD VREF VG NB servo cc_width=14u sink_units=5 mout_fingers=8
+xservo_out VDD 0 VREF S VCAS NB servo cc_width=33u sink_units=3 mout_fingers=5
 
 * COMPARATOR
 * The bias cell's next stage on VNB, VNC and VCM. At fast the comparator's
