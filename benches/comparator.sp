@@ -36,6 +36,16 @@ xprobe_out PROBEOUT PROBEGATE PROBESUPPLY PROBESUPPLY sg13_lv_pmos w=2u l=4u ng=
 * reaches CMP without a test pin on the core.
 vprobe PROBEOUT xdut.cmp 0
 
+* CASCODE REPLICA
+* One unit finger with the T0 cascode's gate, source and drain copied onto it
+* gives the saturation voltage of a finger, which every branch shares at its
+* current density.
+e_rep_gate rep_gate 0 xdut.vcas 0 1
+e_rep_source rep_source 0 xdut.x0 0 1
+e_rep_drain rep_drain 0 xdut.xcells.drain_t0 0 1
+e_rep_bulk rep_bulk 0 VDD 0 1
+xrep rep_drain rep_gate rep_source rep_bulk sg13_lv_pmos w=6u l=1u ng=1 m=1
+
 .option klu
 
 .csparam supply = {vdd}
@@ -53,10 +63,15 @@ alter vcode dc = 0
 save v(xdut.cmp) v(xdut.vcm) v(cmpo) i(vprobe) i(viref)
 + @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint]
 + @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids] @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint]
-+ @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids] @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint]
-+ @n.xdut.xcells.xmselcp.nsg13_lv_pmos[ids] @n.xdut.xcells.xmselcp.nsg13_lv_pmos[sdint]
 + @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[ids]
 + @n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids] @n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids]
++ @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[vds] @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[vdss]
++ @n.xrep.nsg13_lv_pmos[vdss] v(xdut.vcas)
++ v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.x4) v(xdut.x5) v(xdut.x6)
++ v(xdut.x7) v(xdut.x8) v(xdut.x9) v(xdut.x10) v(xdut.x11)
++ v(xdut.xcells.drain_t0) v(xdut.xcells.drain_t1) v(xdut.xcells.drain_t2) v(xdut.xcells.drain_t3)
++ v(xdut.xcells.drain_t4) v(xdut.xcells.drain_t5) v(xdut.xcells.drain_t6) v(xdut.xcells.drain_b16)
++ v(xdut.xcells.drain_l3) v(xdut.xcells.drain_l2) v(xdut.xcells.drain_l1) v(xdut.xcells.drain_l0)
 
 let high = supply
 let const_reset = vector(7)
@@ -102,8 +117,10 @@ end
 echo "balance trim $&trim"
 
 * BALANCE AT VCM
-* The DAC current through the select switch and the reference sink, with CMP
-* reset to VCM. The trip point is judged against their difference, so the
+* The DAC current into CMP and the reference sink, with CMP reset to VCM. The
+* drawn cells' devices carry no names that a probe could reach, so the DAC
+* current is the sum of what leaves CMP: the sink, the clamps' net current and
+* the reset switch. The trip point is judged against DAC less sink, so the
 * clamps' net current and every other error of the comparator count in it.
 let dac = 0
 let sink = 0
@@ -111,16 +128,33 @@ let clamp_net = 0
 let clamp_sum = 0
 let vcm_level = 0
 let reference = 0
+let sink_margins = vector(3)
+let cascode_margins = vector(3)
 op
-let const.dac = @n.xdut.xcells.xmselc.nsg13_lv_nmos[sdint] * @n.xdut.xcells.xmselc.nsg13_lv_nmos[ids] - @n.xdut.xcells.xmselcp.nsg13_lv_pmos[sdint] * @n.xdut.xcells.xmselcp.nsg13_lv_pmos[ids]
 let const.sink = @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[ids]
 let const.clamp_net = @n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids]
 let const.clamp_sum = abs(@n.xdut.xcomparator.xmncu.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcomparator.xmpcl.nsg13_lv_pmos[ids])
 let const.vcm_level = v(xdut.vcm)
 let const.reference = i(viref)
+
+* SATURATION AT VCM
+* VDS - VDSAT of the reference sink's cascode and of the lowest of the twelve
+* cascodes that reach CMP. PSP reports both in its own frame, positive.
+let const.sink_margins[0] = @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[vds] - @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[vdss]
+let lowest = 1
+let index = 0
+foreach branch t0 t1 t2 t3 t4 t5 t6 b16 l3 l2 l1 l0
+  let margin = v(xdut.x$&index) - v(xdut.xcells.drain_$branch) - @n.xrep.nsg13_lv_pmos[vdss]
+  if margin < lowest
+    let lowest = margin
+  end
+  let index = index + 1
+end
+let const.cascode_margins[0] = lowest
 setplot const
 let const.switch_current = @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[sdint] * @n.xdut.xcomparator.xmnrs.nsg13_lv_nmos[ids] - @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[sdint] * @n.xdut.xcomparator.xmprs.nsg13_lv_pmos[ids]
 setplot const
+let const.dac = const.sink + const.clamp_net + const.switch_current
 echo "dac $&dac A, sink $&sink A, clamp net $&clamp_net A, clamp sum $&clamp_sum A, reset switch $&switch_current A"
 
 * BISECTION OVER THE PROBE
@@ -186,7 +220,9 @@ alter @n.xdut.xcomparator.xmpi1.nsg13_lv_pmos[delvto] = 0
 
 * EXCURSIONS
 * Trims 0 and 63 put the DAC about 16 uA under and over the sink. Steps of
-* 1 ns follow the clamps as they catch CMP after the release.
+* 1 ns follow the clamps as they catch CMP after the release. The saturation
+* margins are the lowest over the whole run, from the reset level to the
+* clamped one.
 let swing = vector(2)
 let excess = vector(2)
 let peak = 0
@@ -209,14 +245,29 @@ foreach end_trim 0 63
   alter @vcrst[pwl] = [ 0 $&high 100n $&high 101n 0 ]
   tran 1n 1.1u 0 1n
   let deviation = v(xdut.cmp) - v(xdut.vcm)
+  let sink_margin = @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[vds] - @n.xdut.xcomparator.xmcref.nsg13_lv_nmos[vdss]
+  let sink_low = vecmin(sink_margin)
+  let cascode_low = 1
+  let index = 0
+  foreach branch t0 t1 t2 t3 t4 t5 t6 b16 l3 l2 l1 l0
+    let margin = vecmin(v(xdut.x$&index) - v(xdut.xcells.drain_$branch) - @n.xrep.nsg13_lv_pmos[vdss])
+    if margin < cascode_low
+      let cascode_low = margin
+    end
+    let index = index + 1
+  end
   if $end_trim = 0
     meas tran extreme min deviation from = 100n to = 1.1u
     let const.swing[0] = -extreme
     let const.excess[0] = const.peak
+    let const.sink_margins[1] = sink_low
+    let const.cascode_margins[1] = cascode_low
   else
     meas tran extreme max deviation from = 100n to = 1.1u
     let const.swing[1] = extreme
     let const.excess[1] = const.peak
+    let const.sink_margins[2] = sink_low
+    let const.cascode_margins[2] = cascode_low
   end
   setplot const
 end
@@ -232,6 +283,16 @@ let cmp_low_mv = swing[0] * 1000
 let cmp_high_mv = swing[1] * 1000
 let excess_low_ua = excess[0] * 1e6
 let excess_high_ua = excess[1] * 1e6
+let sink_margin_mv = vecmin(sink_margins) * 1000
+let cascode_margin_mv = vecmin(cascode_margins) * 1000
+let sink_vcm_mv = sink_margins[0] * 1000
+let sink_low_mv = sink_margins[1] * 1000
+let sink_high_mv = sink_margins[2] * 1000
+let cascode_vcm_mv = cascode_margins[0] * 1000
+let cascode_low_mv = cascode_margins[1] * 1000
+let cascode_high_mv = cascode_margins[2] * 1000
+echo "sink margin at VCM, trim 0 and trim 63: $&sink_vcm_mv $&sink_low_mv $&sink_high_mv mV"
+echo "cascode margin at VCM, trim 0 and trim 63: $&cascode_vcm_mv $&cascode_low_mv $&cascode_high_mv mV"
 echo "vcm_v = $&vcm_v"
 echo "ref_error_pct = $&ref_error_pct"
 echo "clamp_net_na = $&clamp_net_na"
@@ -243,5 +304,7 @@ echo "excess_low_ua = $&excess_low_ua"
 echo "cmp_low_mv = $&cmp_low_mv"
 echo "excess_high_ua = $&excess_high_ua"
 echo "cmp_high_mv = $&cmp_high_mv"
+echo "saturation_margin_mv = $&sink_margin_mv"
+echo "saturation_margin_mv = $&cascode_margin_mv"
 .endc
 .end

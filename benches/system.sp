@@ -7,13 +7,15 @@ Bietra system: supply ramp, reset, trim search and codes across every carry
 * arrives after VDD. The vector file releases RST_N at 22 us, exactly the pin
 * table's minimum settling time after IREF is valid. The pin current differs
 * from 8 uA by the mirror's output resistance, so viref measures the
-* reference that the trim is judged against.
+* reference that the trim is judged against. The rows on the IREF range set
+* reference_current.
+.param reference_current = 8u
 .param t_supply = 10u
 .param t_iref = 12u
 .param t_settle = 10u
 vdd VDD 0 pwl(0 0 {t_supply} {vdd})
 vrefsupply REFSUPPLY 0 pwl(0 0 {t_supply} {vdd})
-iref REFGATE 0 pwl(0 0 {t_supply} 0 {t_iref} 8u)
+iref REFGATE 0 pwl(0 0 {t_supply} 0 {t_iref} {reference_current})
 xref_diode REFGATE REFGATE REFSUPPLY REFSUPPLY sg13_lv_pmos w=4u l=4u ng=1 m=1
 xref_out REFOUT REFGATE REFSUPPLY REFSUPPLY sg13_lv_pmos w=4u l=4u ng=1 m=1
 c_iref REFOUT 0 0.2p
@@ -76,6 +78,7 @@ set num_threads=1
 save v(CLK) v(RST_N) v(DONE) v(WINDOW) i(vout) i(vdd) i(viref) v(xdut.cstb)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 + v(xdut.xcore.vcas) v(xdut.xcore.cmp) v(xdut.xcore.vcm)
++ @n.xdut.xcore.xservo_out.xmout.nsg13_lv_pmos[vsat] @n.xdut.xcore.xservo_out.xmsink.nsg13_lv_nmos[vsat]
 * Steps of up to 50 ns where nothing switches. At tt this gave the figures of
 * a 2 ns limit within 0.002 LSB in a third of the time.
 tran 2n 128u 0 50n
@@ -113,11 +116,15 @@ let strobe = 1
 while strobe <= 6
   meas tran t_strobe when v(xdut.cstb) = half rise = $&strobe
   meas tran vcas find v(xdut.xcore.vcas) at = t_strobe
+  meas tran source_margin find @n.xdut.xcore.xservo_out.xmout.nsg13_lv_pmos[vsat] at = t_strobe
+  meas tran sink_margin find @n.xdut.xcore.xservo_out.xmsink.nsg13_lv_nmos[vsat] at = t_strobe
   meas tran cmp find v(xdut.xcore.cmp) at = t_strobe
   meas tran vcm find v(xdut.xcore.vcm) at = t_strobe
-  if vcas < 0.15 | vcas > supply - 0.5
+  * The architecture's VCAS range, VDD - 0.5 V at the top, is what servo_out
+  * must reach. Above it the loop holds while the output pair stays saturated.
+  if vcas < 0.15 | source_margin < 0.05 | sink_margin < 0.05
     let failures = failures + 1
-    echo "check: VCAS $&vcas V at strobe $&strobe"
+    echo "check: VCAS $&vcas V, output pair saturated by $&source_margin V and $&sink_margin V at strobe $&strobe"
   end
   if abs(cmp - vcm) > 0.1
     let failures = failures + 1

@@ -99,11 +99,60 @@ def test_both_files(tmp_path):
     assert figures["upper_overshoot_pct"] > figures["lower_overshoot_pct"] + 20
 
 
+# WORST OF BOTH CLAMPS
+def test_worst_is_the_upper_clamp(tmp_path):
+    code, figures, _ = run(write_waveform(tmp_path / "clamp_upper.dat", up_damping=0.3),
+                           write_waveform(tmp_path / "clamp_lower.dat", up_damping=0.7))
+    assert code == 0
+    assert figures["worst_overshoot_pct"] == pytest.approx(overshoot_percent(0.3), abs=0.3)
+    assert figures["worst_overshoot_pct"] == figures["upper_overshoot_pct"]
+
+
+def test_worst_is_the_lower_clamp(tmp_path):
+    code, figures, _ = run(write_waveform(tmp_path / "clamp_upper.dat", up_damping=0.7),
+                           write_waveform(tmp_path / "clamp_lower.dat", up_damping=0.3))
+    assert code == 0
+    assert figures["worst_overshoot_pct"] == pytest.approx(overshoot_percent(0.3), abs=0.3)
+    assert figures["worst_overshoot_pct"] == figures["lower_overshoot_pct"]
+
+
+def test_worst_takes_the_down_step(tmp_path):
+    code, figures, _ = run(write_waveform(tmp_path / "clamp_upper.dat", down_damping=0.3, up_damping=0.7))
+    assert code == 0
+    assert figures["worst_overshoot_pct"] == pytest.approx(overshoot_percent(0.3), abs=0.3)
+    assert figures["worst_ring_pct"] == pytest.approx(overshoot_percent(0.3) ** 2 / 100, abs=0.5)
+
+
+def test_worst_takes_the_up_step(tmp_path):
+    code, figures, _ = run(write_waveform(tmp_path / "clamp_lower.dat", down_damping=0.7, up_damping=0.3))
+    assert code == 0
+    assert figures["worst_overshoot_pct"] == pytest.approx(overshoot_percent(0.3), abs=0.3)
+    assert figures["worst_ring_pct"] == pytest.approx(overshoot_percent(0.3) ** 2 / 100, abs=0.5)
+
+
+def test_worst_of_one_clamp_is_its_own(tmp_path):
+    code, figures, _ = run(write_waveform(tmp_path / "clamp_upper.dat"))
+    assert code == 0
+    assert figures["worst_overshoot_pct"] == pytest.approx(overshoot_percent(0.5), abs=0.3)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(clamp_steps.StepError):
+        clamp_steps.worst_of([])
+
+
 # INPUTS THAT MUST FAIL
 def test_missing_file(tmp_path):
     code, _, error = run(tmp_path / "clamp_upper.dat")
     assert code != 0
     assert "clamp_upper.dat" in error
+
+
+def test_missing_second_file(tmp_path):
+    code, figures, error = run(write_waveform(tmp_path / "clamp_upper.dat"), tmp_path / "clamp_lower.dat")
+    assert code != 0
+    assert "clamp_lower.dat" in error
+    assert "worst_overshoot_pct" not in figures
 
 
 def test_garbled_line(tmp_path):

@@ -114,15 +114,32 @@ def clamp_figures(times, offsets, currents):
     }
 
 
+def worst_of(figure_sets):
+    """Largest overshoot and ring of either step over every clamp, in percent of the step."""
+    if not figure_sets:
+        raise StepError("no clamp waveform to judge")
+    return {
+        "worst_overshoot_pct": max(max(figures["overshoot_pct"], figures["undershoot_pct"])
+                                   for figures in figure_sets),
+        "worst_ring_pct": max(max(figures["ring_pct"], figures["ring_down_pct"])
+                              for figures in figure_sets),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveforms", nargs="+", type=Path, help="clamp_NAME.dat files of the clamp bench")
     arguments = parser.parse_args()
     try:
+        figure_sets = []
         for path in arguments.waveforms:
             name = path.stem.removeprefix("clamp_")
-            for figure, value in clamp_figures(*read_waveform(path)).items():
+            figures = clamp_figures(*read_waveform(path))
+            for figure, value in figures.items():
                 print(f"{name}_{figure} = {value:.6g}")
+            figure_sets.append(figures)
+        for figure, value in worst_of(figure_sets).items():
+            print(f"{figure} = {value:.6g}")
     except StepError as error:
         print(f"clamp_steps: {error}", file=sys.stderr)
         sys.exit(1)
