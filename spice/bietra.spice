@@ -59,8 +59,20 @@ r_cstb drive_cstb CSTB 1k
 r_done drive_done DONE 1k
 
 * WIRE LOAD
-* Estimated until drawn: the CMPO line from the core to the logic.
+* Estimated until the IP is placed: the lines between the logic and the core.
 c_cmpo CMPO VSS 20f
+c_t0 T0 VSS 20f
+c_t1 T1 VSS 20f
+c_t2 T2 VSS 20f
+c_t3 T3 VSS 20f
+c_t4 T4 VSS 20f
+c_t5 T5 VSS 20f
+c_t6 T6 VSS 20f
+c_b16 B16 VSS 20f
+c_l0 L0 VSS 20f
+c_l1 L1 VSS 20f
+c_l2 L2 VSS 20f
+c_l3 L3 VSS 20f
 
 * CORE
 xcore VDD VSS IREF OUT T0 T1 T2 T3 T4 T5 T6 B16 L0 L1 L2 L3

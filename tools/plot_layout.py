@@ -7,6 +7,7 @@ import klayout.lay as lay
 
 # Metal3 and Metal4 are drawn above the rest, so the tracks stay readable.
 LAYERS = [
+    ((31, 0), "#e8e8c8", "NWell"),
     ((14, 0), "#f4c6c6", "pSD"),
     ((1, 0), "#2e8b57", "Activ"),
     ((128, 0), "#b22222", "PolyRes"),
@@ -28,6 +29,8 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=420)
+    # Blended fills turn wide gates over diffusion and well almost black.
+    parser.add_argument("--opaque", action="store_true")
     args = parser.parse_args()
 
     layout = db.Layout()
@@ -49,7 +52,7 @@ def main():
         props.fill_color = int(color[1:], 16)
         props.frame_color = int(color[1:], 16)
         props.dither_pattern = 0
-        props.transparent = True
+        props.transparent = not args.opaque
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_box(box.enlarged(0.5, 0.5))

@@ -43,13 +43,15 @@ C {lab_pin.sym} -20 0 0 0 {name=l35 lab=VCAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l36 lab=X0}
 C {lab_pin.sym} 20 0 0 1 {name=l37 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 200 0 0 {name=MSO_T0 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 200 0 0 {name=MSO_T0 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 230 0 1 {name=l38 lab=OUT}
 C {lab_pin.sym} -170 200 0 0 {name=l39 lab=gate_out_T0}
 C {lab_pin.sym} -130 170 0 1 {name=l40 lab=drain_T0}
 C {lab_pin.sym} -130 200 0 1 {name=l41 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} -90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MSD_T0 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} -90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MSD_T0 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 230 0 1 {name=l42 lab=DUMP}
 C {lab_pin.sym} 130 200 0 0 {name=l43 lab=gate_dump_T0}
 C {lab_pin.sym} 170 170 0 1 {name=l44 lab=drain_T0}
@@ -91,23 +93,21 @@ C {lab_pin.sym} -170 750 0 0 {name=l67 lab=gate_dump_T0}
 C {lab_pin.sym} -130 780 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} -130 750 0 1 {name=l69 lab=VSS}
 T {1u, drives one switch gate} -90 730 0 0 0.2 0.2 {}
-C {capa.sym} -350 450 0 0 {name=CW_T0 m=1 value=20f}
-C {lab_pin.sym} -350 420 0 0 {name=l70 lab=T0}
-C {lab_pin.sym} -350 480 0 0 {name=l71 lab=VSS}
-T {estimated wire load} -320 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MCAS_T1 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l72 lab=drain_T1}
 C {lab_pin.sym} 680 0 0 0 {name=l73 lab=VCAS}
 C {lab_pin.sym} 720 -30 0 1 {name=l74 lab=X1}
 C {lab_pin.sym} 720 0 0 1 {name=l75 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 200 0 0 {name=MSO_T1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 200 0 0 {name=MSO_T1 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 230 0 1 {name=l76 lab=OUT}
 C {lab_pin.sym} 530 200 0 0 {name=l77 lab=gate_out_T1}
 C {lab_pin.sym} 570 170 0 1 {name=l78 lab=drain_T1}
 C {lab_pin.sym} 570 200 0 1 {name=l79 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 610 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MSD_T1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 610 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MSD_T1 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 230 0 1 {name=l80 lab=DUMP}
 C {lab_pin.sym} 830 200 0 0 {name=l81 lab=gate_dump_T1}
 C {lab_pin.sym} 870 170 0 1 {name=l82 lab=drain_T1}
@@ -149,23 +149,21 @@ C {lab_pin.sym} 530 750 0 0 {name=l105 lab=gate_dump_T1}
 C {lab_pin.sym} 570 780 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 570 750 0 1 {name=l107 lab=VSS}
 T {1u, drives one switch gate} 610 730 0 0 0.2 0.2 {}
-C {capa.sym} 350 450 0 0 {name=CW_T1 m=1 value=20f}
-C {lab_pin.sym} 350 420 0 0 {name=l108 lab=T1}
-C {lab_pin.sym} 350 480 0 0 {name=l109 lab=VSS}
-T {estimated wire load} 380 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCAS_T2 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l110 lab=drain_T2}
 C {lab_pin.sym} 1380 0 0 0 {name=l111 lab=VCAS}
 C {lab_pin.sym} 1420 -30 0 1 {name=l112 lab=X2}
 C {lab_pin.sym} 1420 0 0 1 {name=l113 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 1460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MSO_T2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MSO_T2 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 230 0 1 {name=l114 lab=OUT}
 C {lab_pin.sym} 1230 200 0 0 {name=l115 lab=gate_out_T2}
 C {lab_pin.sym} 1270 170 0 1 {name=l116 lab=drain_T2}
 C {lab_pin.sym} 1270 200 0 1 {name=l117 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 1310 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MSD_T2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 1310 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MSD_T2 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 230 0 1 {name=l118 lab=DUMP}
 C {lab_pin.sym} 1530 200 0 0 {name=l119 lab=gate_dump_T2}
 C {lab_pin.sym} 1570 170 0 1 {name=l120 lab=drain_T2}
@@ -207,23 +205,21 @@ C {lab_pin.sym} 1230 750 0 0 {name=l143 lab=gate_dump_T2}
 C {lab_pin.sym} 1270 780 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 1270 750 0 1 {name=l145 lab=VSS}
 T {1u, drives one switch gate} 1310 730 0 0 0.2 0.2 {}
-C {capa.sym} 1050 450 0 0 {name=CW_T2 m=1 value=20f}
-C {lab_pin.sym} 1050 420 0 0 {name=l146 lab=T2}
-C {lab_pin.sym} 1050 480 0 0 {name=l147 lab=VSS}
-T {estimated wire load} 1080 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MCAS_T3 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l148 lab=drain_T3}
 C {lab_pin.sym} 2080 0 0 0 {name=l149 lab=VCAS}
 C {lab_pin.sym} 2120 -30 0 1 {name=l150 lab=X3}
 C {lab_pin.sym} 2120 0 0 1 {name=l151 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 2160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 200 0 0 {name=MSO_T3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 200 0 0 {name=MSO_T3 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1970 230 0 1 {name=l152 lab=OUT}
 C {lab_pin.sym} 1930 200 0 0 {name=l153 lab=gate_out_T3}
 C {lab_pin.sym} 1970 170 0 1 {name=l154 lab=drain_T3}
 C {lab_pin.sym} 1970 200 0 1 {name=l155 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 2010 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 200 0 0 {name=MSD_T3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 2010 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 200 0 0 {name=MSD_T3 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 230 0 1 {name=l156 lab=DUMP}
 C {lab_pin.sym} 2230 200 0 0 {name=l157 lab=gate_dump_T3}
 C {lab_pin.sym} 2270 170 0 1 {name=l158 lab=drain_T3}
@@ -265,23 +261,21 @@ C {lab_pin.sym} 1930 750 0 0 {name=l181 lab=gate_dump_T3}
 C {lab_pin.sym} 1970 780 0 1 {name=l182 lab=VSS}
 C {lab_pin.sym} 1970 750 0 1 {name=l183 lab=VSS}
 T {1u, drives one switch gate} 2010 730 0 0 0.2 0.2 {}
-C {capa.sym} 1750 450 0 0 {name=CW_T3 m=1 value=20f}
-C {lab_pin.sym} 1750 420 0 0 {name=l184 lab=T3}
-C {lab_pin.sym} 1750 480 0 0 {name=l185 lab=VSS}
-T {estimated wire load} 1780 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MCAS_T4 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l186 lab=drain_T4}
 C {lab_pin.sym} 2780 0 0 0 {name=l187 lab=VCAS}
 C {lab_pin.sym} 2820 -30 0 1 {name=l188 lab=X4}
 C {lab_pin.sym} 2820 0 0 1 {name=l189 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 2860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 200 0 0 {name=MSO_T4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 200 0 0 {name=MSO_T4 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2670 230 0 1 {name=l190 lab=OUT}
 C {lab_pin.sym} 2630 200 0 0 {name=l191 lab=gate_out_T4}
 C {lab_pin.sym} 2670 170 0 1 {name=l192 lab=drain_T4}
 C {lab_pin.sym} 2670 200 0 1 {name=l193 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 2710 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 200 0 0 {name=MSD_T4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 2710 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 200 0 0 {name=MSD_T4 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 230 0 1 {name=l194 lab=DUMP}
 C {lab_pin.sym} 2930 200 0 0 {name=l195 lab=gate_dump_T4}
 C {lab_pin.sym} 2970 170 0 1 {name=l196 lab=drain_T4}
@@ -323,23 +317,21 @@ C {lab_pin.sym} 2630 750 0 0 {name=l219 lab=gate_dump_T4}
 C {lab_pin.sym} 2670 780 0 1 {name=l220 lab=VSS}
 C {lab_pin.sym} 2670 750 0 1 {name=l221 lab=VSS}
 T {1u, drives one switch gate} 2710 730 0 0 0.2 0.2 {}
-C {capa.sym} 2450 450 0 0 {name=CW_T4 m=1 value=20f}
-C {lab_pin.sym} 2450 420 0 0 {name=l222 lab=T4}
-C {lab_pin.sym} 2450 480 0 0 {name=l223 lab=VSS}
-T {estimated wire load} 2480 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MCAS_T5 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 1 {name=l224 lab=drain_T5}
 C {lab_pin.sym} 3480 0 0 0 {name=l225 lab=VCAS}
 C {lab_pin.sym} 3520 -30 0 1 {name=l226 lab=X5}
 C {lab_pin.sym} 3520 0 0 1 {name=l227 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 3560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3350 200 0 0 {name=MSO_T5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3350 200 0 0 {name=MSO_T5 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3370 230 0 1 {name=l228 lab=OUT}
 C {lab_pin.sym} 3330 200 0 0 {name=l229 lab=gate_out_T5}
 C {lab_pin.sym} 3370 170 0 1 {name=l230 lab=drain_T5}
 C {lab_pin.sym} 3370 200 0 1 {name=l231 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 3410 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 200 0 0 {name=MSD_T5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 3410 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 200 0 0 {name=MSD_T5 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3670 230 0 1 {name=l232 lab=DUMP}
 C {lab_pin.sym} 3630 200 0 0 {name=l233 lab=gate_dump_T5}
 C {lab_pin.sym} 3670 170 0 1 {name=l234 lab=drain_T5}
@@ -381,23 +373,21 @@ C {lab_pin.sym} 3330 750 0 0 {name=l257 lab=gate_dump_T5}
 C {lab_pin.sym} 3370 780 0 1 {name=l258 lab=VSS}
 C {lab_pin.sym} 3370 750 0 1 {name=l259 lab=VSS}
 T {1u, drives one switch gate} 3410 730 0 0 0.2 0.2 {}
-C {capa.sym} 3150 450 0 0 {name=CW_T5 m=1 value=20f}
-C {lab_pin.sym} 3150 420 0 0 {name=l260 lab=T5}
-C {lab_pin.sym} 3150 480 0 0 {name=l261 lab=VSS}
-T {estimated wire load} 3180 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MCAS_T6 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 30 0 1 {name=l262 lab=drain_T6}
 C {lab_pin.sym} 4180 0 0 0 {name=l263 lab=VCAS}
 C {lab_pin.sym} 4220 -30 0 1 {name=l264 lab=X6}
 C {lab_pin.sym} 4220 0 0 1 {name=l265 lab=VDD}
 T {32 LSB x 6u, L 1u, weak inversion, low DIBL} 4260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4050 200 0 0 {name=MSO_T6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4050 200 0 0 {name=MSO_T6 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4070 230 0 1 {name=l266 lab=OUT}
 C {lab_pin.sym} 4030 200 0 0 {name=l267 lab=gate_out_T6}
 C {lab_pin.sym} 4070 170 0 1 {name=l268 lab=drain_T6}
 C {lab_pin.sym} 4070 200 0 1 {name=l269 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 4110 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4350 200 0 0 {name=MSD_T6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 4110 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4350 200 0 0 {name=MSD_T6 l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4370 230 0 1 {name=l270 lab=DUMP}
 C {lab_pin.sym} 4330 200 0 0 {name=l271 lab=gate_dump_T6}
 C {lab_pin.sym} 4370 170 0 1 {name=l272 lab=drain_T6}
@@ -439,23 +429,21 @@ C {lab_pin.sym} 4030 750 0 0 {name=l295 lab=gate_dump_T6}
 C {lab_pin.sym} 4070 780 0 1 {name=l296 lab=VSS}
 C {lab_pin.sym} 4070 750 0 1 {name=l297 lab=VSS}
 T {1u, drives one switch gate} 4110 730 0 0 0.2 0.2 {}
-C {capa.sym} 3850 450 0 0 {name=CW_T6 m=1 value=20f}
-C {lab_pin.sym} 3850 420 0 0 {name=l298 lab=T6}
-C {lab_pin.sym} 3850 480 0 0 {name=l299 lab=VSS}
-T {estimated wire load} 3880 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 0 0 0 {name=MCAS_B16 l=1u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 30 0 1 {name=l300 lab=drain_B16}
 C {lab_pin.sym} 4880 0 0 0 {name=l301 lab=VCAS}
 C {lab_pin.sym} 4920 -30 0 1 {name=l302 lab=X7}
 C {lab_pin.sym} 4920 0 0 1 {name=l303 lab=VDD}
 T {16 LSB x 6u, L 1u, weak inversion, low DIBL} 4960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4750 200 0 0 {name=MSO_B16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4750 200 0 0 {name=MSO_B16 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4770 230 0 1 {name=l304 lab=OUT}
 C {lab_pin.sym} 4730 200 0 0 {name=l305 lab=gate_out_B16}
 C {lab_pin.sym} 4770 170 0 1 {name=l306 lab=drain_B16}
 C {lab_pin.sym} 4770 200 0 1 {name=l307 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 4810 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5050 200 0 0 {name=MSD_B16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+ng counts the drawn 16u fingers, because the model's
+current per um depends on the finger width} 4810 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5050 200 0 0 {name=MSD_B16 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5070 230 0 1 {name=l308 lab=DUMP}
 C {lab_pin.sym} 5030 200 0 0 {name=l309 lab=gate_dump_B16}
 C {lab_pin.sym} 5070 170 0 1 {name=l310 lab=drain_B16}
@@ -497,23 +485,21 @@ C {lab_pin.sym} 4730 750 0 0 {name=l333 lab=gate_dump_B16}
 C {lab_pin.sym} 4770 780 0 1 {name=l334 lab=VSS}
 C {lab_pin.sym} 4770 750 0 1 {name=l335 lab=VSS}
 T {1u, drives one switch gate} 4810 730 0 0 0.2 0.2 {}
-C {capa.sym} 4550 450 0 0 {name=CW_B16 m=1 value=20f}
-C {lab_pin.sym} 4550 420 0 0 {name=l336 lab=B16}
-C {lab_pin.sym} 4550 480 0 0 {name=l337 lab=VSS}
-T {estimated wire load} 4580 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MCAS_L3 l=1u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 30 0 1 {name=l338 lab=drain_L3}
 C {lab_pin.sym} 5580 0 0 0 {name=l339 lab=VCAS}
 C {lab_pin.sym} 5620 -30 0 1 {name=l340 lab=X8}
 C {lab_pin.sym} 5620 0 0 1 {name=l341 lab=VDD}
 T {8 LSB x 6u, L 1u, weak inversion, low DIBL} 5660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5450 200 0 0 {name=MSO_L3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 200 0 0 {name=MSO_L3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5470 230 0 1 {name=l342 lab=OUT}
 C {lab_pin.sym} 5430 200 0 0 {name=l343 lab=gate_out_L3}
 C {lab_pin.sym} 5470 170 0 1 {name=l344 lab=drain_L3}
 C {lab_pin.sym} 5470 200 0 1 {name=l345 lab=VDD}
-T {1u per LSB at minimum L: light on the dump bus and CMP} 5510 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5750 200 0 0 {name=MSD_L3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u per LSB at minimum L: light on the dump bus and CMP
+one 8u finger as drawn, because the model's
+current per um depends on the finger width} 5510 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5750 200 0 0 {name=MSD_L3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5770 230 0 1 {name=l346 lab=DUMP}
 C {lab_pin.sym} 5730 200 0 0 {name=l347 lab=gate_dump_L3}
 C {lab_pin.sym} 5770 170 0 1 {name=l348 lab=drain_L3}
@@ -555,10 +541,6 @@ C {lab_pin.sym} 5430 750 0 0 {name=l371 lab=gate_dump_L3}
 C {lab_pin.sym} 5470 780 0 1 {name=l372 lab=VSS}
 C {lab_pin.sym} 5470 750 0 1 {name=l373 lab=VSS}
 T {1u, drives one switch gate} 5510 730 0 0 0.2 0.2 {}
-C {capa.sym} 5250 450 0 0 {name=CW_L3 m=1 value=20f}
-C {lab_pin.sym} 5250 420 0 0 {name=l374 lab=L3}
-C {lab_pin.sym} 5250 480 0 0 {name=l375 lab=VSS}
-T {estimated wire load} 5280 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6300 0 0 0 {name=MCAS_L2 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 30 0 1 {name=l376 lab=drain_L2}
 C {lab_pin.sym} 6280 0 0 0 {name=l377 lab=VCAS}
@@ -613,10 +595,6 @@ C {lab_pin.sym} 6130 750 0 0 {name=l409 lab=gate_dump_L2}
 C {lab_pin.sym} 6170 780 0 1 {name=l410 lab=VSS}
 C {lab_pin.sym} 6170 750 0 1 {name=l411 lab=VSS}
 T {1u, drives one switch gate} 6210 730 0 0 0.2 0.2 {}
-C {capa.sym} 5950 450 0 0 {name=CW_L2 m=1 value=20f}
-C {lab_pin.sym} 5950 420 0 0 {name=l412 lab=L2}
-C {lab_pin.sym} 5950 480 0 0 {name=l413 lab=VSS}
-T {estimated wire load} 5980 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7000 0 0 0 {name=MCAS_L1 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7020 30 0 1 {name=l414 lab=drain_L1}
 C {lab_pin.sym} 6980 0 0 0 {name=l415 lab=VCAS}
@@ -671,10 +649,6 @@ C {lab_pin.sym} 6830 750 0 0 {name=l447 lab=gate_dump_L1}
 C {lab_pin.sym} 6870 780 0 1 {name=l448 lab=VSS}
 C {lab_pin.sym} 6870 750 0 1 {name=l449 lab=VSS}
 T {1u, drives one switch gate} 6910 730 0 0 0.2 0.2 {}
-C {capa.sym} 6650 450 0 0 {name=CW_L1 m=1 value=20f}
-C {lab_pin.sym} 6650 420 0 0 {name=l450 lab=L1}
-C {lab_pin.sym} 6650 480 0 0 {name=l451 lab=VSS}
-T {estimated wire load} 6680 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7700 0 0 0 {name=MCAS_L0 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7720 30 0 1 {name=l452 lab=drain_L0}
 C {lab_pin.sym} 7680 0 0 0 {name=l453 lab=VCAS}
@@ -729,10 +703,6 @@ C {lab_pin.sym} 7530 750 0 0 {name=l485 lab=gate_dump_L0}
 C {lab_pin.sym} 7570 780 0 1 {name=l486 lab=VSS}
 C {lab_pin.sym} 7570 750 0 1 {name=l487 lab=VSS}
 T {1u, drives one switch gate} 7610 730 0 0 0.2 0.2 {}
-C {capa.sym} 7350 450 0 0 {name=CW_L0 m=1 value=20f}
-C {lab_pin.sym} 7350 420 0 0 {name=l488 lab=L0}
-C {lab_pin.sym} 7350 480 0 0 {name=l489 lab=VSS}
-T {estimated wire load} 7380 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8400 0 0 0 {name=MCAS_LT l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 30 0 1 {name=l490 lab=drain_LT}
 C {lab_pin.sym} 8380 0 0 0 {name=l491 lab=VCAS}
@@ -795,21 +765,7 @@ C {lab_pin.sym} 920 1300 0 1 {name=l603 lab=VDD}
 T {PMOS half: at cold ss the NMOS alone
 stops passing 70 mV above VCM, and
 the dump-side cascodes then collapse} 960 1280 0 0 0.2 0.2 {}
-C {capa.sym} -200 1100 0 0 {name=CWCAL m=1 value=20f}
-C {lab_pin.sym} -200 1070 0 0 {name=l522 lab=CAL}
-C {lab_pin.sym} -200 1130 0 0 {name=l523 lab=VSS}
-T {estimated wire load} -170 1090 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1100 0 0 {name=CWVCAS m=1 value=0.3p}
-C {lab_pin.sym} 2800 1070 0 0 {name=l550 lab=VCAS}
-C {lab_pin.sym} 2800 1130 0 0 {name=l551 lab=VSS}
-T {estimated wire load} 2830 1090 0 0 0.2 0.2 {}
-C {capa.sym} 3000 1100 0 0 {name=CWOUT m=1 value=0.2p}
-C {lab_pin.sym} 3000 1070 0 0 {name=l552 lab=OUT}
-C {lab_pin.sym} 3000 1130 0 0 {name=l553 lab=VSS}
-T {estimated wire load} 3030 1090 0 0 0.2 0.2 {}
-C {capa.sym} 3200 1100 0 0 {name=CWDUMP m=1 value=0.2p}
-C {lab_pin.sym} 3200 1070 0 0 {name=l554 lab=DUMP}
-C {lab_pin.sym} 3200 1130 0 0 {name=l555 lab=VSS}
-T {estimated wire load} 3230 1090 0 0 0.2 0.2 {}
 T {Dump-side switches match the OUT-side ones and the dump follower holds SINK at the potential of OUT, so every cascode} 1900 850 0 0 0.2 0.2 {}
 T {sees the same drain voltage whichever way it is steered.} 1900 880 0 0 0.2 0.2 {}
+T {The layout closes the cascode array with a ring of 84 dummy fingers whose gate, source and drain are on VDD.} 1900 950 0 0 0.2 0.2 {}
+T {LVS drops shorted devices, so they are not drawn here.} 1900 980 0 0 0.2 0.2 {}

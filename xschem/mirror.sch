@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {MIRROR DEVICES} -200 -260 0 0 0.3 0.3 {}
+T {The layout adds an end dummy on each side with gate,
+source and drain on VDD. LVS drops shorted devices,
+so the dummies are not drawn here.} -200 -380 0 0 0.2 0.2 {}
 T {6u/4u: VG above 0.15 V at slow_hot and 10 uA,
 50 mV into triode at slow and 6 uA} 1300 -90 0 0 0.2 0.2 {}
 T {copy of M1, eight
@@ -23,10 +26,6 @@ T {copy of M1, eight
 for the ratio of 8} 980 -80 0 0 0.2 0.2 {}
 T {copy of M1, eight
 for the ratio of 8} 1140 -80 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1400 20 0 0 0.3 0.3 {}
-T {estimated wire load} -80 80 0 0 0.2 0.2 {}
-T {estimated wire load} 1460 100 0 1 0.2 0.2 {}
-T {estimated wire load} 1460 240 0 1 0.2 0.2 {}
 N 1280 -140 1280 -30 {}
 N 1280 0 1290 0 {}
 N 1290 -140 1290 0 {}
@@ -121,9 +120,3 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M2E l=4u w=6u ng=1 m=1 model=sg13
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2F l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 0 0 0 {name=M2G l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M2H l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} -140 90 0 0 {name=CVG m=1 value=0.1p}
-C {capa.sym} 1480 110 0 0 {name=CRD m=1 value=0.1p}
-C {capa.sym} 1480 250 0 0 {name=CS m=1 value=0.3p}
-C {gnd.sym} -140 120 0 0 {name=l1 lab=0}
-C {gnd.sym} 1480 140 0 0 {name=l2 lab=0}
-C {gnd.sym} 1480 280 0 0 {name=l3 lab=0}
