@@ -280,7 +280,11 @@ findings; cases 27 and 28 were found while mending them.
        and CRST high it had 38.6 deg at fast with 16 uA through the reset
        switch.
      - risks trimmed_fs
-     - VCM_BUFFER_FIX
+     - The second stage runs at 48 uA (MPL 48u/2u, MNCS 24u/1u) with a
+       1.4 pF Miller capacitor, in place of 24 uA and 0.5 pF. Opened at
+       XMPB's gate in the whole core, the loop kept at least 73.7 deg
+       over every corner and crossing, sourcing or sinking 16 uA, and at
+       least 85.1 deg once CMP was lightened (case 21).
      - stability bench with 0 and +/-16 uA through the reset switch at
        every corner (row pm_vcm_buffer); crossings record
    * - 23
@@ -288,10 +292,13 @@ findings; cases 27 and 28 were found while mending them.
        stability was not shown. With CMP lightened to 2 pF the lower clamp
        rang at about 25 MHz through the whole integration at slow.
      - risks function
-     - Clamp tails halved to 16 uA, short lower pair and mirrors: 63 to
-       98 deg over the corners in a design-time loop gain.
-       CLAMP_BENCH_TEXT
-     - CLAMP_BENCH_COVER
+     - Clamp tails halved to 16 uA, short lower pair and mirrors. The
+       clamp bench steps 16, 8 and 16 uA of excess into CMP in the whole
+       core; the worst overshoot over the corners and crossings was 10.4 %
+       of the step, against 28 and 81 % before (crossings record). The loop
+       gain that gave 63 to 98 deg was a design-time run that was not kept.
+     - clamps bench at every corner (row clamp_overshoot, at most 25 % of
+       the step); crossings record
    * - 24
      - The trim-search bench decided each trial from the sign of the
        reset-switch current at an operating point, so an ideal comparator
@@ -338,5 +345,89 @@ findings; cases 27 and 28 were found while mending them.
        after DONE.
      - settling only
      - The sink's gate is its own net, passed to VNB only in calibration.
-     - trim_search reads full scale 1 to 2 us after the code reaches
-       the lines (row trimmed_fs_mismatch)
+       Holding that net at VSS in normal mode moved the charge to CAL
+       rising (case 29).
+     - trim_search reads full scale 1 to 1.5 us after the code reaches
+       the lines (rows trimmed_fs_mismatch, trimmed_fs_nominal)
+
+Review of the calibration sign-off, second pass
+-----------------------------------------------
+
+A second review of the signed-off circuit read the netlists as a designer
+would and reran its cases on one thread each. Cases 29 to 32 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 29
+     - When CAL rose, the reference sink's gate net (about 22 pF, held at
+       VSS in normal mode) shared its charge with VNB, which fell from
+       0.451 to 0.320 V at slow and took 6 to 8 us to recover through
+       IREF. A search whose RST_N rose 1 us after CAL decided its first
+       trial on +158 nA of excess where the settled excess was -346 nA,
+       and ended one step low (trim 31, -0.87 %). The trim-search bench
+       compared each decision with the unsettled excess and saw nothing.
+     - binding row at risk, wrong decision
+     - In normal mode the sink's gate sits on a replica of VNB (four sink
+       units at 1 uA, mirrored by a PMOS pair), so the two nets meet
+       within a few mV when CAL rises, through an 8 um switch that passes
+       the channel charge to VNB at once. When CAL falls, VNBL leaves VNB
+       before a slow pull-down turns the cascode off, so the channel's
+       charge comes from the replica and IB is left alone.
+     - trim_restart at every corner (row trial_error, worst 28 nA), which
+       compares each trial's excess at release with an operating point
+       at the same trim, for a search right after CAL rises and one
+       restarted by a one-period reset; trim_search at every corner (row
+       trimmed_fs_nominal)
+   * - 30
+     - The architecture holds CMP within VCM +/- 0.1 V and no row read the
+       excursions. At slow CMP fell 121.6 mV below VCM at trim 0, and at
+       slow_hot the sink's cascode XMCREF had 12 mV of VDS above its VDSAT
+       at VCM and ran 74.5 mV into triode at the bottom of the trim 0
+       excursion. VCM = 0.4 VDD leaves too little room above NR at 1.08 V
+       and 85 C.
+     - risks the sink's accuracy at the range ends
+     - Not mended. The comparator bench prints the excursions and the
+       saturation margins of XMCREF and of the cascodes on CMP, with rows
+       on each. Three passes (thresholds, RNC and VCM; a 37 mV lower
+       threshold; the sink's cascode as a switch) either missed too or
+       broke the trip point, the clamps' leakage or the sink's ratio. The
+       decisions at those excursions are far from the trip point. The rows
+       stand in signoff/pending with their figures (design notes,
+       comparator window).
+     - comparator bench at every corner (rows cmp_window_low,
+       cmp_window_high, cmp_saturation_margin, clamp_leakage); clamps bench
+       (row clamp_overshoot)
+   * - 31
+     - IDD at code 255 was 149.5 uA at tt. Each servo's class-A output sink
+       ran at 12 times its own diode, about 20 uA, where servo_ref drives
+       2 pF of mirror gates and needs a quarter of that.
+     - supply current
+     - A sink_units parameter of the servo cell: servo_ref at 5 units with
+       a 0.23 pF Miller capacitor, servo_out at 3, both nulling resistors
+       at 62 kOhm, and the dump follower's XMPS at half its width. A VREF
+       leg of 1 or 2 uA cut servo_ref's crossover at ss_bcs_hot to 0.36 or
+       0.51 MHz, so it stays at 4 uA.
+     - system bench (row supply_current_budget, 125 uA at tt); make
+       block_supply for each block's current; stability bench at every
+       corner
+   * - 32
+     - The datasheet gave IREF as 8 uA and nothing else, while the bias
+       levels scale with it. At fast with IREF at 7.2 uA the system bench
+       counted six failures: VCAS sat 0.48 V below VDD at every strobe,
+       above the architecture's VDD - 0.5 V.
+     - range undefined
+     - IREF accepts 7.2 to 8.8 uA. The window's top was the reach that
+       servo_out was designed for, and servo_out's output pair kept 0.35 V
+       of saturation margin there, so the system bench now checks that
+       margin (50 mV) and VCAS of at least 0.15 V. At 6.4 and 9.6 uA the
+       bench also passed at slow and fast (design-time runs).
+     - system bench with IREF at 7.2 and 8.8 uA at slow and fast (rows
+       function_iref_range, trimmed_fs_iref_range)

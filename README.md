@@ -98,11 +98,12 @@ The project needs `signoff` (the sign-off command installed on the build machine
 |---|---|
 | `make` | netlists the xschem cells into `build/netlist`, draws the unit array into `build/layout`, compiles the logic for d_cosim and writes the testbenches' vector and line files |
 | `make sim` | runs the system testbench at typical and prints its figures |
-| `make test` | runs the tests of the DNL/INL extractor, the model's fits and the flow bench's report reader |
+| `make test` | runs the tests of the DNL/INL extractor, the clamp step reader, the model's fits and the flow bench's report reader |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make logic_bench` | runs the self-checking logic testbench (RTL with the model) and prints its failures |
 | `make flow` | runs the OpenROAD flow on the logic and prints its violations and worst slack |
 | `make blocks`, `make crossings` | the block benches at every corner and crossing, and the core benches at the crossings, outside CI (recorded in the crossings record) |
+| `make block_supply` | each block of the core on its own supply at code 255 at tt, outside CI (recorded in the datasheet's supply section) |
 | `make model_records` | the model bench over 40 samples at slow and fast, then 1,000 model samples at each, outside CI (recorded in the model mismatch record) |
 | `make plots` | reruns the model and stability benches and redraws the datasheet's plots |
 | `make layout_plot` | redraws `doc/unit_array_layout.png` from the GDS |
@@ -125,4 +126,4 @@ The project needs `signoff` (the sign-off command installed on the build machine
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, crossings record, model record, plots |
 
-Every part of the specification is built, and `signoff/pending` is empty.
+Every part of the specification is built. `signoff/pending` holds the project's rows on the comparator window, the reference sink's saturation margin and the clamps' leakage, which the circuit does not yet meet (design notes, comparator window).

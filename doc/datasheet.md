@@ -131,7 +131,21 @@ The record draws no comparator offset. In the comparator_offset row a 10 mV latc
 
 ### Supply current and area
 
-The supply current at code 255 is 136 uA at tt (system bench, schematic), of which 63.75 uA is the output current. The crossings ranged from 129 to 144 uA.
+The supply current at code 255 is 120.4 uA at tt and 113.2 uA at slow (system bench, schematic, `signoff sim signoff/bietra.toml system --corner tt` and `--corner slow`, 2026-12-24), against the specification's 500 uA and the project's own 125 uA at tt (supply_current_budget). The logic adds about 2.3 uA in normal use (report_power on the routed block, design notes, Logic flow), which d_cosim does not simulate. The characteristics table above is the CI run of 2026-12-23, made before the servos and the dump follower were resized, and the crossings have not been rerun for the supply current since.
+
+Each block of the core on its own supply at code 255, normal mode, trim 32, with the next stage on OUT (`make block_supply`, which runs `signoff sim benches/crossings.toml block_supply --corner tt --samples 0`, 41 s, 2026-12-24, schematic):
+
+| Block | Supply current at tt (uA) |
+|---|---|
+| mirror (M2 into the array, M1 into the bias legs) | 71.6 |
+| servo_ref | 15.7 |
+| servo_out | 12.7 |
+| dump follower | 11.3 |
+| bias | 8.6 |
+| current cells and comparator | 0.007 |
+| total | 119.9 |
+
+Of the mirror's current, 63.3 uA leaves through OUT. The system bench reads 0.55 uA more because its search ends at trim 33.
 
 | Part | Area (um2) | Source |
 |---|---|---|
