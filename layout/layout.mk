@@ -22,7 +22,19 @@ current_cells_plot: build/layout/current_cells.gds tools/plot_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $< doc/current_cells_layout.png --width 520
 
 # The analog configurations read the GDS, so the default build makes it.
-all: layout
+all: layout merged
+
+# The core's rows simulate the current cells and the mirror with each
+# branch's parallel fingers as one instance (m = fingers), from Magic's
+# extraction in each block's own configuration.
+MERGED := build/merged/current_cells.spice build/merged/mirror.spice
+.PHONY: merged
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml layout/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	$(KLAYOUT_PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 define magic_gds
 	@mkdir -p $(@D)

@@ -105,6 +105,8 @@ The 256 cascode fingers sit in a common-centroid array of 32 by 8 active fingers
 - **The 20 um select fingers starved the dump follower at slow.** Near threshold the kit's narrow-width behaviour makes a 20 um finger much weaker per um than a 5 um one. At slow, code 0, with OUT held at 0.68 V, the 63 uA through the DUMP-to-SINK switch dropped 133 mV with 20 um fingers against 31 mV with 5 um fingers, and the dump follower's loop lost its operating point. The select switches are back to the schematic's 5 um fingers, four for MSELLN and eight for each of the others. The CMP pair stands in the left column and the SINK pair in the right, and each NMOS lies under its PMOS with their strips on one pitch, so one Metal2 strip serves both devices. The cell keeps its outline and the extraction gives 403 transistors (618 in the core deck). At slow the drop is 31 mV again and pm_dump_follower is 76.8 deg. Over CMP's excursion the lowest cascode that reaches CMP keeps 42.5 mV of saturation margin, against 32.6 mV with 20 um fingers, and comparator_offset stays at -39.7 nA. The nominal INL and DNL at slow are 0.083 and 0.0086 LSB.
 - **The cascode_carry row moved again, to 0.258 LSB** (fast sample 20). The extra fingers change the device order, so each sample is a new draw. The new netlist with its devices put back in the old order gives 0.193 LSB at slow sample 38, as before.
 
+- **The drawn cells doubled the core's sweep time.** With the cells and the mirror extracted, one linearity sweep at slow took 52 s of one core, and the 164 sweeps of CI would have pushed `.ci/run` past 30 minutes on 8 cores. The time goes into evaluating each PSP instance, and each branch's fingers are parallel devices with one set of nets. `layout/merge_fingers.py` folds the fingers of Magic's extraction into one instance per branch with m set to the finger count, keeps the summed junction areas, and drops dummies whose four terminals share one net. The kit scales each instance's mismatch as 1/sqrt(m w l), so a merged branch draws the same spread as its fingers together; the fingers' own gradient is not modelled either way. The cells fall from 403 devices to 122 and the mirror from 11 to 2. At slow with nominal devices the sweep took 31 s against 52 s, with identical figures (DNL 0.0086 LSB, INL 0.0835 LSB, untrimmed error -0.056 %), and the trim search 34 s a sample against 106 s (one thread each, 2026-12-24).
+
 ## Model
 
 The model bench (`model/benches/model_bench.py`) takes every parameter from block decks at the corner that signoff gives it: bias with the mirror, both servos and the comparator (IB at each trim state, M2 against M1, the reference sink), the array with current_cells and an ammeter in every branch (weights, each side's drain characteristic, leakage), the dump follower with its select switch fed by the array's own branches, and the next stage. It runs no core for a parameter, and compares the model's INL with the core's 256-code sweep.
