@@ -101,22 +101,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole; the limits files are included by them.
-# The drawn blocks' configurations run beside the core's, which leaves cores
-# idle while its faults run, and print their logs after it.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCK_CONFIGS := $(filter-out signoff/bietra.toml,$(CONFIGS))
 check: all test
-	@mkdir -p build/check; status=0; \
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
-	done; \
-	signoff run signoff/bietra.toml || status=1; \
-	wait; \
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  cat build/check/$$name.log; \
-	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

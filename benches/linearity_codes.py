@@ -5,7 +5,7 @@ import sys
 
 CODES = 256
 PERIOD_US = 10.0  # code_period in benches/include/code_staircase.spice
-EDGE_NS = 50.0  # a code is read 5 us after its edge
+EDGE_NS = 1.0
 LINES = [f"t{segment}" for segment in range(7)] + ["b16"] + [f"l{bit}" for bit in range(3, -1, -1)]
 
 

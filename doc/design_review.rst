@@ -431,3 +431,211 @@ findings.
        bench also passed at slow and fast (design-time runs).
      - system bench with IREF at 7.2 and 8.8 uA at slow and fast (rows
        function_iref_range, trimmed_fs_iref_range)
+
+Review of the power-down and recalibration plan
+-----------------------------------------------
+
+The plan for power-down and recalibration on command was reviewed before any
+of it was drawn, against the specification, the architecture, the earlier
+reviews and the circuit as committed (the block netlists from xschem, the
+core and top netlists, the logic, the system and trim-search benches and the
+design notes). The figures come from hand calculation on the netlists' sizes,
+from a small numerical model of servo_out leaving its rail (the input pair as
+a tanh, MOUT and the cascodes exponential, M2 as a triode square law, the
+Miller capacitor with its nulling resistor), and from one ngspice operating
+point. That run held two scratch copies of the core in the planned
+power-down state, with the plan's switches added as kit devices, beside the
+core as committed in normal mode at code 255 (ff, bcs passives, 1.32 V,
+85 C, one thread, 5 s, 2026-12-24). The scratch deck is not kept. No other
+circuit simulation was run, and none of the planned benches exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - 33
+     - The bias cell already has a net named PD, the drain of XMCP and the
+       gate of XMPD and XMPNB that feed NB. A port PD on bias joins that
+       net, so in normal mode the logic holds the NB leg's PMOS gates at
+       VSS and XMPNB drives NB far above its bias.
+     - wrong for the circuit
+     - The internal net is renamed (NBP) before the port is added. The
+       power-down line keeps the name PD in the logic, the core and every
+       block.
+     - make netlists; power-down bench (rows idd_power_down, wake_time);
+       system bench supply current at code 255 (row
+       supply_current_budget)
+   * - 34
+     - At wake-up both servos leave their VDD rail with the code on the
+       lines. Servo_out's sink (3 units, about 4 uA) slews 6 pF of cascode
+       gates at 0.67 V/us, and its first stage stays at VDD until S passes
+       VREF. Pulling that stage down by the 0.33 V that MOUT needs takes
+       0.25 pC out of 0.75 pF (Miller capacitor and MOUT's gate) from a
+       5 uA tail, so S falls 40 to 65 mV below VREF and the array current
+       peaks 5 to 15 % above its final value (numerical model): 13 to
+       37 LSB at code 255, 1.6 to 4.7 LSB at code 32. One LSB at code 255
+       is 1.0 to 2.3 mV of S, with M2 at 0.25 to 0.5 V of overdrive and
+       0.2 V of VDS. Releasing VCAS a cycle after VG leaves servo_out's own
+       recovery as it is.
+     - row fails (wake_overshoot), bias step into the load
+     - The steering lines sit at code 0 while PD is high and for eight
+       cycles after it falls, and the code reaches them on the eighth
+       edge. Both loops recover with every branch on the dump bus, the
+       normal state of code 0, and OUT sees an ordinary step from code 0.
+       The model settles within 1.6 us. DONE is low from the edge that
+       sets PD until the code reaches the lines.
+     - power-down bench at codes 255 and 32, every corner (rows
+       wake_overshoot, wake_time); it also prints the lowest S - VREF
+       during the hold
+   * - 35
+     - After RST_N, CAL is high for the whole reset and two synchroniser
+       cycles, at least 3.5 us for the one-period reset of the trim_restart
+       bench. The plan's DONE 14 cycles after a RECAL leaves CAL high for
+       2 cycles before the first integration, and a pending search starts
+       as PD falls, with both loops on their rails (case 34). CAL rising
+       also charges the sink cascode's 255 um2 gate from VNC, about 1 pC
+       through RISO, which VNB pays back over microseconds. A wrong first
+       decision is final: with the settled trim at 40, the search ends at
+       31, about 7 % low. A short RST_N pulse during power-down clears PD
+       and raises CAL at once, which leaves the same short time.
+     - binding row at risk (trimmed_fs), wrong decision
+     - A search started by the control register (RECAL, or a pending
+       search as PD falls) raises CAL and CRST on the edge that takes the
+       write, releases CMP eight edges later and raises DONE 19 cycles
+       after the write. RST_N, once VDD and IREF are valid, must be low
+       for at least 8 us. The search after power-up keeps its 14 cycles.
+     - trim_restart with a RECAL in normal mode and a pending search
+       released by PD, each trial's excess at release against the settled
+       one (row trial_error); system bench with an 8 us RST_N pulse during
+       power-down (rows function, function_typical, trimmed_fs)
+   * - 36
+     - The plan puts no condition on IREF before a RECAL or before PD is
+       cleared, where RST_N waits 10 us after IREF is valid. The sink and
+       IB both hang on VNB, so a steady IREF anywhere in 7.2 to 8.8 uA
+       gives the same trim, but a moving one does not cancel. The sink
+       follows VNB at once, while the DAC follows through servo_ref, M2 and
+       servo_out about 1 us later (servo_ref crosses at 0.71 MHz at
+       ss_bcs_hot). A reference still rising by 1 % per microsecond puts
+       every trial about 1 % off, ten times the 0.1 % that the budget gives
+       to settling. Nor does the plan say whether the chip may turn IREF
+       off while an instance is powered down.
+     - risks trimmed_fs at integration
+     - RECAL and the write that clears PD follow the rule of RST_N: IREF
+       valid for 10 us and moving by less than 0.1 % over the 19 us of a
+       search. IREF may be removed while PD is high. The trim is a code and
+       the full scale is ratiometric, so both survive, and PD is cleared
+       10 us after IREF returns.
+     - system bench with IREF off and on again during power-down and a
+       RECAL written exactly 10 us after IREF is valid, the trim and full
+       scale after the RECAL judged (rows function, function_typical,
+       trimmed_fs)
+   * - 37
+     - In the planned recovery sequence the first search runs with IREF
+       off. VNB, VNC and NB sit at VSS, so the DAC, the sink and the VCM
+       buffer carry nothing, and CMP and VCM are two undriven nodes that
+       the reset switch ties together. The latch then decides on leakage
+       and kickback, close to metastable with nominal devices, so the trim
+       can end anywhere, not only at a range end, and the present check
+       counts a trim at 0 or 63 as a failure.
+     - bench gap
+     - None in the circuit. The bench prints the first trim and judges
+       nothing on it, then judges the trim and full scale after the RECAL.
+     - system bench (rows function, function_typical, trimmed_fs)
+   * - 38
+     - The plan switches the cascode gates of the IB, VREF and NB legs
+       between VNC and VSS. VNC has no source but the IREF pin through RISO
+       (about 2 kOhm), so at wake about 60 um2 of gate (XMCF, XMCV, XMCP,
+       XMCT5 and XMCH at t = 32) draws about 0.4 pC from a pin of about
+       0.5 pF, which falls by some 0.3 V for tens of nanoseconds. A switch
+       that makes before it breaks at PD set ties VNC to VSS. PD set during
+       a search keeps the sink's gate net on VNB while XMSDR turns the
+       sink's cascode off, which is the 16 mV dip of case 28, now on the
+       pin. In steady state the pin moved by only -0.55 mV at fast
+       (0.4450 V against 0.4456 V in normal mode, 8.017 uA in both).
+     - settling only, seen by the chip's reference
+     - The legs are cut at their top and the gates on VNC stay as they
+       are: a PMOS switch between VDD and the VREF resistor, so VREF, RD
+       and the IB and VREF legs fall to VSS and carry nothing, and an NMOS
+       switch between XMCP and the NB leg's PMOS diode. The bias cell's
+       leakage falls as well (case 40).
+     - power-down bench, the pin's shift from normal mode and its largest
+       excursion at both PD edges and at PD set during a search (new rows
+       iref_shift_mv, at most 5 mV, and iref_step_mv, at most 50 mV)
+   * - 39
+     - Two blocks are not off as the plan words them. Pulling RP to VDD, as
+       XMPBOFF does for PB, leaves XMRB (gate on VNB) sinking its 1 uA of
+       replica current through the pull-up. The dump follower's OTA output
+       floats with XCC on it, at 0.6 mV at fast where leakage sets it and
+       at no defined level when cold, so MF may start off with 64 uA
+       arriving on the dump bus.
+     - supply current in power-down, start-up state undefined
+     - A series NMOS switch in XMRB's drain cuts the replica, as in the
+       scratch run. The follower's existing output switch (XMOFF) takes CAL
+       or PD, so SINK rests at its floor and the follower wakes in its
+       calibration state.
+     - power-down bench at every corner (rows idd_power_down,
+       wake_overshoot)
+   * - 40
+     - The plan gives no limit for idd_power_down or out_power_down. In the
+       scratch run the planned power-down drew 1.93 uA at fast with the
+       lines at code 0 and 1.97 uA with code 255 kept on them: bias 1.02,
+       servo_ref 0.32, servo_out 0.23, current cells 0.17 to 0.21,
+       comparator 0.14 and dump follower 0.05 uA. Most of the bias share
+       is 65 um of L = 1 um cascode under a drain near VDD (12 nA/um at
+       VGS = 0 in the same run), and most of the servos' share is their sinks
+       under outputs held at VDD (L = 4 um, 5.3 nA/um). OUT carried 30 nA
+       (0.12 LSB) with the code kept and 4.3 nA with the lines at code 0.
+       The IREF pin keeps its 8 uA, which the chip's reference still
+       supplies, and the logic's leakage (about 0.1 uA, some 35 flops at
+       2.4 nA in the kit's slow, 125 C Liberty) is in no figure.
+     - rows without limits
+     - With the legs cut at their top (case 38) the bias cell leaks little,
+       about 1 uA in all by subtraction, and the lines at code 0
+       (case 34) keep OUT at a few nA. The datasheet gives IDD and the
+       IREF pin current in power-down separately.
+     - power-down bench at every corner (rows idd_power_down, at most
+       2 uA, and out_power_down, at most 0.1 LSB); the logic's leakage
+       added from the Liberty, since d_cosim draws none
+   * - 41
+     - The plan calls RECAL unstored, yet PD set during a search leaves a
+       pending search, and the trim register then holds a partial result
+       (the bits decided so far and the trial bit). Read literally, a later
+       control write with D0 = 1 and D1 = 0, such as a chip asserting PD
+       again, starts nothing and could drop the pending search, and the
+       instance would wake on the partial trim with DONE high.
+     - risks trimmed_fs
+     - Pending is a stored bit, set by RECAL and by PD set during a
+       search, and cleared only when its search starts or by RST_N. No
+       control write clears it.
+     - logic bench: PD during a search, writes with D0 = 1 and D1 = 0,
+       then PD cleared, with DONE and the restarted search checked;
+       system bench sequence (rows function, function_typical)
+   * - 42
+     - During a recalibration every branch goes to the comparator, so OUT
+       carries nothing from the write until the code reaches the lines,
+       about 20 us with the fix of case 35, and the block that the instance
+       biases loses its bias for that time.
+     - integration
+     - None in the circuit, because the comparator weighs the whole array.
+       The datasheet states it, and a chip recalibrates an instance only
+       while its load can go without bias.
+     - system bench, OUT averaged over the search after the RECAL below
+       0.5 LSB (rows function, function_typical)
+
+Checked and found sound: writes to other IDs during a recalibration (the
+address decode is unchanged), a code write during a search or the wake hold
+(kept, as after reset), and the start of servo_ref at 1.08 V, where the IB
+legs pull RD about 0.76 V below VDD before M1 conducts and cut its NMOS pair
+off. The class-A sink is biased from NB alone, so it pulls VG down and the
+loop cannot stick. CAL and PD change on one rising edge when PD is set
+during a search or cleared with a search pending. Both come from flops and
+reach the core through the same bridges, and CSTB, which the falling edge
+takes from the trial sequence, stays low once the abort has cleared it,
+provided the abort takes priority over the sequence. The sequences above add
+about 150 us to the system bench's 128 us, so its run roughly doubles at
+each corner (2 min 16 s at tt today).

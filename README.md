@@ -36,41 +36,58 @@ A write with BUS_WE high and BUS_A equal to ID loads BUS_D as the code, and the 
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which runs `signoff run` on both configurations) of 2026-12-23, which ended in SIGNOFF PASS for both, with `signoff/pending` empty. The source column says what was simulated. Schematic means the blocks from their schematics with estimated wire loads and the unit array from its extracted layout (capacitance only), which signoff reports as met on the schematic; extracted means the unit array alone from its layout; model means the real-number model with the parameters that its bench fits at that corner; routed means the logic after the OpenROAD flow. Nominal devices unless the row says samples (40 fixed-seed mismatch samples a corner). The datasheet gives the conditions, the area and the plots.
+The figures below come from one clean-clone CI run of e526776 (`.ci/run` with an empty HOME, 2026-12-24), which passed: the bietra configuration ended in SIGNOFF OPEN with only the rows of `signoff/pending` failing (cmp_window_low, cmp_window_high, cmp_saturation_margin and flow_chip_density), and unit_array, current_cells and mirror ended in SIGNOFF PASS. The core's rows simulate bias, servos, dump follower and comparator from their schematics with junction areas and estimated wire loads, and the unit array, current cells and mirror from their extracted layouts (capacitance only), which signoff reports as met on the schematic. The model rows run the real-number model with the parameters that its bench fits at that corner, and the flow rows the logic after the OpenROAD flow. Nominal devices unless the row says samples (40 fixed-seed mismatch samples a corner). The datasheet gives the conditions, the area and the plots.
 
-| Row | Limit | tt | slow | slow_hot | fast | Source |
-|---|---|---|---|---|---|---|
-| dnl, nominal | 0.9 LSB | 0.001 | 0.015 | 0.003 | 0.012 | schematic |
-| monotonic with DNL of 0.9 LSB or less, samples | 38 of 40 | | 40 | 40 | | schematic |
-| inl, worst of 40 samples | 1.5 LSB | 0.28 | 0.42 | 0.27 | 0.28 | schematic |
-| dnl, worst of 40 samples | 0.5 LSB (stretch) | | 0.22 | 0.21 | | schematic |
-| untrimmed error at t = 32, worst sample | reported | 6.0 % | 5.8 % | 5.7 % | -6.8 % | schematic |
-| trimmed_fs, system bench | +/-2 % | -0.18 % | -0.13 % | +0.07 % | -0.23 % | schematic |
-| trimmed_fs_mismatch, trim search, worst of 40 samples | +/-2 % | | +0.87 % | | -1.01 % | schematic |
-| search_cycles | 16 | 14 | 14 | 14 | 14 | schematic |
-| compliance | 0.5 LSB | | 0.003 | | | schematic |
-| pm_servo_ref, 0 and 5 pF, codes 0 and 255 | 55 deg | 71.0 | 59.3 | 77.0 | 73.4 | schematic |
-| pm_servo_out, 0 and 5 pF, codes 0 and 255 | 55 deg | 77.3 | 88.0 | 81.1 | 69.1 | schematic |
-| supply_current at code 255 | 500 uA | 136 | | | | schematic |
-| function_typical, function | 0 failures | 0 | 0 | 0 | 0 | schematic |
-| dnl_out_extremes (OUT at 0 V and VDD - 0.4 V) | 0.9 LSB | 0.001 | 0.014 | 0.007 | 0.001 | schematic |
-| inl_out_extremes, inl_out_nominal | 1.5, 0.75 LSB | 0.018 | 0.21 | 0.049 | 0.043 | schematic |
-| comparator_offset, 10 mV latch offset | +/-127 nA | -71 | -83 | -65 | -79 | schematic |
-| pm_dump_follower | 55 deg | 74.0 | 76.2 | 77.0 | 70.6 | schematic |
-| model_agreement, model against transistor INL | 0.25 LSB | 0.006 | 0.054 | 0.011 | 0.027 | model and schematic |
-| trimmed_fs_model, worst of 61 searches over -15 to +15 % | +/-2 % | +0.43 % | +0.48 % | +0.42 % | -0.81 % | model |
-| logic_bench, failed checks of 22,951 | 0 | 0 | | | | RTL and model |
-| flow_violations | 0 | 0 | | | | routed |
-| flow_slack, setup and hold at slow and fast | 0 ns | +0.119 | | | | routed |
-| weight_error, worst branch of 40 samples | 0.3 LSB | 0.18 | 0.18 | | 0.18 | extracted |
+Rows of the specification:
 
-Rows trimmed_fs_mismatch, dnl_out_extremes, inl_out_extremes, inl_out_nominal, comparator_offset, pm_dump_follower, trimmed_fs_model and weight_error are the project's own. The logic and flow rows are judged once, because the flow runs its own slow and fast timing corners of sg13g2_stdcell.
+| Row | Limit | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| DNL, nominal (dnl) | 0.9 LSB | 0.004 | 0.009 | 0.005 | 0.003 |
+| monotonic with DNL of 0.9 LSB or less, samples (monotonic_mismatch) | 38 of 40 |  | 40 | 40 |  |
+| INL, endpoint fit, worst sample (inl) | 1.5 LSB | 0.29 | 0.32 | 0.25 | 0.29 |
+| DNL, worst sample (dnl_all_samples, stretch) | 0.5 LSB |  | 0.30 | 0.27 |  |
+| untrimmed error at t = 32, samples (untrimmed_error) | reported | -4.5 to +6.8 | -3.6 to +5.4 | -4.2 to +5.9 | -4.7 to +8.9 |
+| full scale after trim, system bench (trimmed_fs) | +/-2 % | +0.29 | -0.06 | +0.14 | +0.53 |
+| search cycles (search_cycles) | 16 | 14 | 14 | 14 | 14 |
+| full-scale shift, OUT from 0 V to VDD - 0.4 V (compliance) | 0.5 LSB |  | 0.002 |  |  |
+| servo_ref phase margin, 0 and 5 pF (pm_servo_ref) | 55 deg | 81.6 | 65.3 | 84.4 | 83.9 |
+| servo_out phase margin, 0 and 5 pF (pm_servo_out) | 55 deg | 74.9 | 80.0 | 75.3 | 70.0 |
+| supply current at code 255, uA (supply_current) | 500 uA | 122.5 |  |  |  |
+| whole IP with logic, failed checks (function_typical, function) | 0 | 0 | 0 | 0 | 0 |
+| model against transistor INL (model_agreement) | 0.25 LSB | 0.002 | 0.010 | 0.004 | 0.003 |
+| logic bench, failed checks (logic_bench) | 0 | 0 |  |  |  |
+| routing and DRC violations (flow_violations) | 0 | 0 |  |  |  |
+| worst setup or hold slack, ns (flow_slack) | 0 ns | +0.119 |  |  |  |
+
+The project's own rows:
+
+| Row | Limit | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| full scale after the trim search through the latch, samples (trimmed_fs_mismatch) | +/-2 % |  | -0.62 to +0.72 |  | -0.43 to +0.73 |
+| full scale after the trim search, nominal (trimmed_fs_nominal) | +/-0.6 % | +0.32 | -0.05 | +0.19 | +0.58 |
+| trial excess at release against settled, nA (trial_error) | 60 nA | 16.1 | 5.9 | 26.6 | 17.8 |
+| failed checks with IREF at 7.2 and 8.8 uA (function_iref_range) | 0 |  | 0 |  | 0 |
+| full scale with IREF at 7.2 and 8.8 uA (trimmed_fs_iref_range) | +/-2 % |  | -0.11 to -0.003 |  | -0.21 to +0.55 |
+| supply current at code 255, uA (supply_current_budget) | 125 uA | 122.5 |  |  |  |
+| comparator trip point with a 10 mV latch offset, nA (comparator_offset) | +/-127 nA | -47 to +27 | -40 to +19 | -41 to +22 | -55 to +63 |
+| CMP below VCM at trim 0, mV (cmp_window_low, pending) | 100 mV | 109.8 | 126.3 | 116.8 | 68.6 |
+| CMP above VCM at trim 63, mV (cmp_window_high, pending) | 100 mV | 95.6 | 105.4 | 108.6 | 85.6 |
+| lowest cascode saturation margin on CMP, mV (cmp_saturation_margin, pending) | 20 mV | 40.1 | 27.8 | -74.5 | 59.3 |
+| clamp leakage at balance, nA (clamp_leakage) | 20 nA | 0.20 | 0.00 | 0.39 | 19.26 |
+| clamp overshoot, % of the step (clamp_overshoot) | 25 % | 7.2 | 5.8 | 1.0 | 1.3 |
+| DNL with OUT at 0 V and VDD - 0.4 V (dnl_out_extremes) | 0.9 LSB | 0.005 | 0.011 | 0.006 | 0.003 |
+| INL with OUT at 0 V and VDD - 0.4 V (inl_out_extremes, inl_out_nominal) | 1.5, 0.75 LSB | 0.031 | 0.130 | 0.045 | 0.044 |
+| dump follower phase margin (pm_dump_follower) | 55 deg | 74.3 | 76.8 | 77.3 | 71.5 |
+| VCM buffer phase margin in calibration (pm_vcm_buffer) | 55 deg | 89.2 | 93.5 | 90.2 | 83.2 |
+| worst trimmed full scale over untrimmed errors of -15 to +15 % (trimmed_fs_model) | +/-2 % | +0.56 | +0.49 | +0.49 | +0.71 |
+
+The logic and flow rows are judged once, because the flow runs its own slow and fast timing corners of sg13g2_stdcell. The three comparator-window rows are pending after three recorded attempts (design notes, Comparator window).
 
 The flow's count leaves out 15 items of the kit's global density and fill-coverage rules (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate-poly fill), which a block of 16,000 um2 cannot meet alone and the chip's fill meets over the whole die. The flow bench prints their number on a note line. We tried the flow's own fill, which left 13. All other rules are counted.
 
 ### Trim over mismatch
 
-The trim-search bench runs the six-bit search on the comparator node in calibration mode for every sample, then reads full scale at code 255. Over the 40 samples the untrimmed error at t = 32 has a mean and sigma of +0.51 % and 2.22 % at slow and -1.14 % and 3.44 % at fast (2.85 % sigma at tt in the linearity bench). The trim reaches errors from -19.4 % to +33.2 %, which is 8.9 and 14.7 sigma from the mean at slow and 5.3 and 10.0 sigma at fast. After the search every sample lies within -1.01 % and +0.87 %, with a sigma of 0.32 % at slow and 0.31 % at fast.
+The trim-search bench runs each of the six trials as the logic runs it (CRST, integration, CSTB, the transistor latch and CMPO) in transient for every sample, then reads full scale at code 255. Over the 40 samples of the CI run above the untrimmed error at t = 32 has a mean and sigma of +0.71 % and 1.99 % at slow and +1.06 % and 3.31 % at fast, on the drawn array, cells and mirror. The trim reaches errors from -19.4 % to +33.2 %, more than 10 sigma either way at slow and 6 sigma at fast. After the search every sample lies within -0.62 % and +0.73 %, with a sigma of 0.38 % at slow and 0.26 % at fast.
 
 ### The ends of the OUT range
 
@@ -82,11 +99,21 @@ The unit array and ladder are drawn in Magic Tcl (`layout/unit_array.tcl`) with 
 
 ![Unit array layout](doc/unit_array_layout.png)
 
+The current cells are drawn in `layout/current_cells.tcl`. The 256 cascode fingers (6 um by 1 um) form a common-centroid array of 32 by 8 with a dummy row or column on every side and an N+ tap ring, and each branch's fingers lie symmetric about the centre in the unit array's order of segments. The steering row above holds one cell per branch with its pair and three inverters, and the four select switches stand to its right. The cell is 92.48 um by 123.05 um (11,380 um2) and carries 1,560 fF of extracted wiring. `signoff run signoff/current_cells.toml` finds no DRC error, matches LVS (118 devices, 33 ports) and holds the DNL that the cascodes alone add at the worst thermometer carry to 0.258 LSB against the project's 0.3 LSB (cascode_carry, 40 samples at tt, slow and fast, fast sample 20). Its planted fault, one finger wired to the neighbouring segment's drain, is caught by LVS.
+
+![Current cells layout](doc/current_cells_layout.png)
+
+The linear mirror is drawn in `layout/mirror.tcl`: one row D M2 M2 M2 M2 M1 M2 M2 M2 M2 D of 6 um by 4 um units in one N-well tied to VDD, with RD and S taken out symmetrically. It is 59.8 um by 10.6 um (634 um2) with 54 fF of wiring. `signoff run signoff/mirror.toml` finds no DRC error, matches LVS and holds M2 to eight times M1 within -0.54 % and +0.50 % at 0.2 V of VDS over 40 samples at tt, slow and fast (ratio_error, 1 %).
+
+![Mirror layout](doc/mirror_layout.png)
+
+The figures of the cell configurations above come from the clean-clone CI run of 2026-12-24 named under Run times. In the core's rows each branch of the extracted cells and mirror is one instance with m set to its finger count (`layout/merge_fingers.py`), which keeps the extracted capacitance and the kit's mismatch and takes 40 % off the sweep (design notes, Current cells layout).
+
 ### Run times
 
-We keep the 256-code sweep as a recorded benchmark, not a timed test. One sweep of the nominal core took 28, 29, 39 and 27 s of one core at tt, slow, slow_hot and fast on a quiet machine (`signoff sim signoff/bietra.toml linearity --corner NAME --samples 0`, 2026-12-23). The DC sweep that it replaced took 3 min 55 s at tt, and the two agree within 0.002 LSB at every code. Under the full load of CI the 164 sweeps averaged 34 s, and the slowest took 51 s.
+We keep the 256-code sweep as a recorded benchmark, not a timed test. With the drawn cells and mirror merged to one instance per branch, one sweep of the nominal core took 22, 25, 23 and 24 s of one core at tt, slow, slow_hot and fast (`signoff sim signoff/bietra.toml linearity --corner NAME --samples 0`, four at once on 8 cores, 2026-12-24); unmerged, the sweep at slow took 52 s.
 
-The clean-clone CI run took 19 min 55 s on 8 cores (136 CPU minutes); the spec check of `signoff run` took 17 min of wall time and the three planted faults of the bietra configuration 2.6 min. From the times of each run folder's files, the 164 linearity sweeps took 83 min of one core (30 s each on average, 40 s the slowest), the trim search 12 min (80 samples), the comparator bench 10 min, the system bench 10 min, the stability bench 6 min, linearity_out 3.5 min, the model bench 2.8 min (42 s a corner), the OpenROAD flow 56 s on two threads and the logic bench 1 s. Netlisting, the layout, the tests and the unit array's sign-off took under a minute together.
+The clean-clone CI run of e526776 took 31 min 23 s on 8 cores (217 CPU minutes), over the 30 minutes that we aim for. The spec check of `signoff run` took 25.6 min of wall time, the faults 4.4 min, and the three block configurations 1.1 min. From the times of each run folder's files, the 164 linearity sweeps took 91 min of one core (44 s the slowest), the 84 trim-search runs through the latch 57 min, the system bench 21 min, the stability bench 9 min, the comparator bench 9 min, trim_restart 6 min, linearity_out 4.5 min, the model bench 2.8 min, clamps 1.9 min and the flow 1 min. The spec check keeps all 8 cores busy, and the nulling-resistor fault reruns the stability bench one corner after another (4.3 min with 6 cores idle), so the faults set the tail.
 
 Outside CI, `make model_records` took 9 min on 7 cores for the 80 block-run samples of the model bench and 34 s for the 2,000 model samples.
 

@@ -66,45 +66,50 @@ The benches load OUT with a diode-connected sg13_lv NMOS (4 um by 1 um) as the n
 
 ## Characteristics
 
-Every figure below comes from the clean-clone CI run of 2026-12-23 (`.ci/run`, which runs `signoff run` on the two configurations). The source column says what was simulated:
+Every figure below comes from the clean-clone CI run of e526776 (`.ci/run`, which runs `signoff run` on every configuration, 2026-12-24). The core's rows simulate bias, servos, dump follower and comparator from their schematics with junction areas and estimated wire loads, and the unit array, current cells and mirror from their extracted layouts (capacitance only). The model rows run the real-number model with the parameters that its bench fits at that corner, and the logic rows the RTL in Icarus and the routed block. Nominal devices unless the row says samples (40 fixed-seed mismatch samples a corner). Where a row has two loads (0 and 5 pF on OUT), the lower margin is given.
 
-- schematic: the blocks from their schematics with junction areas and estimated wire loads, and the unit array from its extracted layout (capacitance only);
-- extracted: the unit array from its extracted layout alone;
-- model: the real-number model with the parameters that its bench fits at that corner;
-- RTL and routed: the logic in Icarus, and the logic after the OpenROAD flow with its extracted parasitics.
-
-Nominal devices unless the row says samples (40 fixed-seed mismatch samples a corner). Where a row has two loads (0 and 5 pF on OUT), the lower margin is given.
-
-| Row | Limit | tt | slow | slow_hot | fast | Source |
-|---|---|---|---|---|---|---|
-| DNL, nominal (dnl) | 0.9 LSB | 0.001 | 0.015 | 0.003 | 0.012 | schematic |
-| monotonic with DNL of 0.9 LSB or less, samples (monotonic_mismatch) | 38 of 40 | | 40 | 40 | | schematic |
-| INL, endpoint fit, worst sample (inl) | 1.5 LSB | 0.28 | 0.42 | 0.27 | 0.28 | schematic |
-| DNL, worst sample (dnl_all_samples, stretch) | 0.5 LSB | | 0.22 | 0.21 | | schematic |
-| untrimmed error at t = 32, samples (untrimmed_error) | reported | -4.9 to 6.0 % | -3.1 to 5.8 % | -4.4 to 5.7 % | -6.8 to 6.3 % | schematic |
-| full scale after trim (trimmed_fs) | +/-2 % | -0.18 % | -0.13 % | +0.07 % | -0.23 % | schematic |
-| search cycles (search_cycles) | 16 | 14 | 14 | 14 | 14 | schematic |
-| full-scale shift, OUT from 0 V to VDD - 0.4 V (compliance) | 0.5 LSB | | 0.003 | | | schematic |
-| servo_ref phase margin (pm_servo_ref) | 55 deg | 71.0 | 59.3 | 77.0 | 73.4 | schematic |
-| servo_out phase margin (pm_servo_out) | 55 deg | 77.3 | 88.0 | 81.1 | 69.1 | schematic |
-| supply current at code 255 (supply_current) | 500 uA | 136 | | | | schematic |
-| whole IP with logic, failed checks (function_typical, function) | 0 | 0 | 0 | 0 | 0 | schematic |
-| model against transistor INL (model_agreement) | 0.25 LSB | 0.006 | 0.054 | 0.011 | 0.027 | model and schematic |
-| logic bench, failed checks of 22,951 (logic_bench) | 0 | 0 | | | | RTL and model |
-| routing and DRC violations (flow_violations) | 0 | 0 | | | | routed |
-| worst setup or hold slack (flow_slack) | 0 ns | +0.119 | | | | routed |
+| Row | Limit | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| DNL, nominal (dnl) | 0.9 LSB | 0.004 | 0.009 | 0.005 | 0.003 |
+| monotonic with DNL of 0.9 LSB or less, samples (monotonic_mismatch) | 38 of 40 |  | 40 | 40 |  |
+| INL, endpoint fit, worst sample (inl) | 1.5 LSB | 0.29 | 0.32 | 0.25 | 0.29 |
+| DNL, worst sample (dnl_all_samples, stretch) | 0.5 LSB |  | 0.30 | 0.27 |  |
+| untrimmed error at t = 32, samples (untrimmed_error) | reported | -4.5 to +6.8 | -3.6 to +5.4 | -4.2 to +5.9 | -4.7 to +8.9 |
+| full scale after trim, system bench (trimmed_fs) | +/-2 % | +0.29 | -0.06 | +0.14 | +0.53 |
+| search cycles (search_cycles) | 16 | 14 | 14 | 14 | 14 |
+| full-scale shift, OUT from 0 V to VDD - 0.4 V (compliance) | 0.5 LSB |  | 0.002 |  |  |
+| servo_ref phase margin, 0 and 5 pF (pm_servo_ref) | 55 deg | 81.6 | 65.3 | 84.4 | 83.9 |
+| servo_out phase margin, 0 and 5 pF (pm_servo_out) | 55 deg | 74.9 | 80.0 | 75.3 | 70.0 |
+| supply current at code 255, uA (supply_current) | 500 uA | 122.5 |  |  |  |
+| whole IP with logic, failed checks (function_typical, function) | 0 | 0 | 0 | 0 | 0 |
+| model against transistor INL (model_agreement) | 0.25 LSB | 0.002 | 0.010 | 0.004 | 0.003 |
+| logic bench, failed checks (logic_bench) | 0 | 0 |  |  |  |
+| routing and DRC violations (flow_violations) | 0 | 0 |  |  |  |
+| worst setup or hold slack, ns (flow_slack) | 0 ns | +0.119 |  |  |  |
 
 The logic and flow rows are judged once, because the flow runs its own slow and fast timing corners of sg13g2_stdcell. The project's own rows:
 
-| Row | Limit | tt | slow | slow_hot | fast | Source |
-|---|---|---|---|---|---|---|
-| full scale after the trim search, samples (trimmed_fs_mismatch) | +/-2 % | | -0.53 to +0.87 % | | -1.01 to +0.26 % | schematic |
-| DNL with OUT at 0 V and VDD - 0.4 V (dnl_out_extremes) | 0.9 LSB | 0.001 | 0.014 | 0.007 | 0.001 | schematic |
-| INL with OUT at 0 V and VDD - 0.4 V (inl_out_extremes, inl_out_nominal) | 1.5, 0.75 LSB | 0.018 | 0.21 | 0.049 | 0.043 | schematic |
-| comparator trip point with a 10 mV latch offset (comparator_offset) | +/-127 nA | -71 | -83 | -65 | -79 | schematic |
-| dump follower phase margin (pm_dump_follower) | 55 deg | 74.0 | 76.2 | 77.0 | 70.6 | schematic |
-| worst trimmed full scale over untrimmed errors of -15 to +15 % (trimmed_fs_model) | +/-2 % | +0.43 % | +0.48 % | +0.42 % | -0.81 % | model |
-| worst branch weight error, samples (weight_error) | 0.3 LSB | 0.18 | 0.18 | | 0.18 | extracted |
+| Row | Limit | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| full scale after the trim search through the latch, samples (trimmed_fs_mismatch) | +/-2 % |  | -0.62 to +0.72 |  | -0.43 to +0.73 |
+| full scale after the trim search, nominal (trimmed_fs_nominal) | +/-0.6 % | +0.32 | -0.05 | +0.19 | +0.58 |
+| trial excess at release against settled, nA (trial_error) | 60 nA | 16.1 | 5.9 | 26.6 | 17.8 |
+| failed checks with IREF at 7.2 and 8.8 uA (function_iref_range) | 0 |  | 0 |  | 0 |
+| full scale with IREF at 7.2 and 8.8 uA (trimmed_fs_iref_range) | +/-2 % |  | -0.11 to -0.003 |  | -0.21 to +0.55 |
+| supply current at code 255, uA (supply_current_budget) | 125 uA | 122.5 |  |  |  |
+| comparator trip point with a 10 mV latch offset, nA (comparator_offset) | +/-127 nA | -47 to +27 | -40 to +19 | -41 to +22 | -55 to +63 |
+| CMP below VCM at trim 0, mV (cmp_window_low, pending) | 100 mV | 109.8 | 126.3 | 116.8 | 68.6 |
+| CMP above VCM at trim 63, mV (cmp_window_high, pending) | 100 mV | 95.6 | 105.4 | 108.6 | 85.6 |
+| lowest cascode saturation margin on CMP, mV (cmp_saturation_margin, pending) | 20 mV | 40.1 | 27.8 | -74.5 | 59.3 |
+| clamp leakage at balance, nA (clamp_leakage) | 20 nA | 0.20 | 0.00 | 0.39 | 19.26 |
+| clamp overshoot, % of the step (clamp_overshoot) | 25 % | 7.2 | 5.8 | 1.0 | 1.3 |
+| DNL with OUT at 0 V and VDD - 0.4 V (dnl_out_extremes) | 0.9 LSB | 0.005 | 0.011 | 0.006 | 0.003 |
+| INL with OUT at 0 V and VDD - 0.4 V (inl_out_extremes, inl_out_nominal) | 1.5, 0.75 LSB | 0.031 | 0.130 | 0.045 | 0.044 |
+| dump follower phase margin (pm_dump_follower) | 55 deg | 74.3 | 76.8 | 77.3 | 71.5 |
+| VCM buffer phase margin in calibration (pm_vcm_buffer) | 55 deg | 89.2 | 93.5 | 90.2 | 83.2 |
+| worst trimmed full scale over untrimmed errors of -15 to +15 % (trimmed_fs_model) | +/-2 % | +0.56 | +0.49 | +0.49 | +0.71 |
+
+The three comparator-window rows are not met and stay pending (design notes, Comparator window). The clamps leak at most 19.3 nA at fast with CMP at VCM at the balance trim, 0.03 % of full scale, which the trimmed full scale carries as a shift of that size.
 
 The trimmed_fs_model row runs the model's trim search over 61 untrimmed gain errors and gives the worst, so it takes in the trim's quantisation, which the single search of the system bench meets at one point only.
 
@@ -114,7 +119,7 @@ Before counting the four corners as closed we ran the core and block benches onc
 
 ### Trimmed full scale over mismatch
 
-The untrimmed full-scale error at t = 32 over the 40 samples has a sigma of 2.2 % at slow and 3.4 % at fast (schematic). The trim spans -19.4 % to +33.2 % of untrimmed error, which is more than 5 sigma either way at slow and at fast. After the search every sample of the trim-search bench lies between -1.01 % and +0.87 % (row trimmed_fs_mismatch above).
+The untrimmed full-scale error at t = 32 over the 40 samples of the trim-search bench has a sigma of 2.0 % at slow and 3.3 % at fast (CI run of e526776). The trim spans -19.4 % to +33.2 % of untrimmed error, which is more than 5 sigma either way at slow and at fast. After the search every sample of the trim-search bench lies between -0.62 % and +0.73 % (row trimmed_fs_mismatch above).
 
 The model mismatch record (`make model_records`, 2026-12-23) draws 1,000 samples from the sigmas that the model bench fits over the same 40 samples, then runs the RTL trim search and all 256 codes in the model:
 
@@ -127,7 +132,7 @@ The model mismatch record (`make model_records`, 2026-12-23) draws 1,000 samples
 | trimmed full scale, lowest and highest | -0.90 %, +1.02 % | -1.20 %, +0.32 % |
 | samples outside +/-2 % | 0 | 0 |
 
-The record draws no comparator offset. In the comparator_offset row a 10 mV latch offset moves the trip point by at most 83 nA, against the 127 nA that 0.2 % of full scale allows.
+The record draws no comparator offset. In the comparator_offset row a 10 mV latch offset moves the trip point by at most 63 nA, against the 127 nA that 0.2 % of full scale allows.
 
 ### Supply current and area
 
@@ -150,13 +155,15 @@ Of the mirror's current, 63.3 uA leaves through OUT. The system bench reads 0.55
 | Part | Area (um2) | Source |
 |---|---|---|
 | unit array and ladder, drawn | 3,548 (46.98 um by 75.52 um) | layout |
-| other analog blocks, device area | 12,730 | schematic |
-| other analog blocks, placed at twice their device area | 25,500 | estimate |
+| current cells, drawn | 11,380 (92.48 um by 123.05 um) | layout |
+| linear mirror, drawn | 634 (59.8 um by 10.6 um) | layout |
+| bias, servos, dump follower and comparator, device area | 10,340 | schematic |
+| the same blocks placed at twice their device area | 20,700 | estimate |
 | logic, standard cells | 3,063 | routed |
 | logic, as the flow's stand-alone block at 39 % utilisation | 16,090 (126.85 um square) | routed |
-| whole IP, logic packed at 70 % | about 33,000 | estimate |
+| whole IP, logic packed at 70 % | about 40,700 | estimate |
 
-The device areas are the sums of W L for each MOS, and of the body for each resistor and capacitor, from the netlists: bias 2,945, mirror 216, both servos 1,276, current cells 2,174, dump follower 1,035 and comparator 5,088 um2. The factor of two for wiring and spacing is our estimate for blocks that are not drawn.
+The device areas are the sums of W L for each MOS, and of the body for each resistor and capacitor, from the netlists: bias 2,945, both servos 1,276, dump follower 1,035 and comparator 5,088 um2. The factor of two for wiring and spacing is our estimate for blocks that are not drawn. The drawn current cells take 5.2 times their device area (2,174 um2), because the common-centroid array, its dummies and the equal-length OUT and DUMP buses dominate, so the factor of two may be low for the comparator's capacitors and the bias cell's trim legs.
 
 ## Logic implementation
 
@@ -182,6 +189,10 @@ Loop gains of the two servos and the dump follower at slow with 5 pF and the nex
 
 ![Loop gains at slow](datasheet_loops.png)
 
-The drawn unit array (`make layout_plot`):
+The drawn unit array, current cells and linear mirror (`make layout_plot`):
 
 ![Unit array layout](unit_array_layout.png)
+
+![Current cells layout](current_cells_layout.png)
+
+![Mirror layout](mirror_layout.png)

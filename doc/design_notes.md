@@ -6,7 +6,7 @@ Each design failure that we met while building the first cut, with its cause and
 
 - **Every code step of the DC sweep fell back to gmin stepping.** One 256-code DC sweep of the core took 3 min 55 s of one core at tt, about 700 Newton iterations a code. We reduced the deck step by step. The current cells alone, with S and VCAS held by sources, still failed at every step, and so did a single L0 step with the steering gates driven ideally. One branch alone converged, and so did the whole array with DUMP held by a source. A 0.6 V gate step converged in 21 iterations where the full 1.2 V step failed. The cause is the kit's MOS model, which has no voltage limiting: linearised at the old state, the switch that turns off predicts far more current change than it carries, so its source node overshoots above VDD, the cascode conducts backwards, and the error spreads over the dump bus to all 13 branches. Make-before-break drivers (cross-coupled NOR pairs) did not help, because in DC there is no order of events. The fix is in the bench. The lines step through the codes as a transient staircase with 1 ns edges every 10 us, and each code is read 5 us after its edge, where the steps have grown to microseconds and the solution is the DC one. The edges carry no measurement, so the bench loosens trtol to 300 and chgtol to 1e-12. The staircase took 34 s at tt (signoff sim, one core) and agreed with the DC sweep within 0.002 LSB at every code. KLU in place of Sparse 1.3 then brought it to 28 s with the extracted array, with the same figures.
 - **A staircase from dac_bridge outputs stopped with "timestep too small".** XSPICE bridges set no breakpoint at the start of an edge, so a step of microseconds jumped over a whole 1 ns edge. The lines are PWL sources written by `benches/linearity_codes.py`, whose corners are breakpoints.
-- **The staircase's 1 ns edges set its time.** ngspice cuts the time step to a tenth of a breakpoint's spacing at every edge and then doubles it at most each step, so a 1 ns edge costs about 17 steps before the step reaches microseconds, and each code took 21 time points. With 50 ns edges a sweep at slow took 24.7 s against 33.5 s with 4,088 time points against 5,363, and every code's current agreed within 3e-5 LSB (one thread each, CI's slow deck with only the edges changed, 2026-12-24). The code is read 5 us after its edge either way.
+- **50 ns staircase edges lost the operating point in some samples.** ngspice cuts the time step to a tenth of a breakpoint's spacing at every edge, so a 1 ns edge costs about 17 steps before the step reaches microseconds. With 50 ns edges the nominal sweep at slow took 24.7 s against 33.5 s with every code within 3e-5 LSB, and fast gave the same figures (one thread each, 2026-12-24). A clean-clone CI run of that change then stopped with "timestep too small" in 11 of the 160 mismatch sweeps (first at tt sample 17, on VNB) and in linearity_out at slow (on the reference's gate), so the edges are back at 1 ns. We have not found why a slower edge fails there.
 - **The OUT = 0 V sweep lost its operating point at ff, 1.08 V, 85 C.** It stopped at code 152 with the DC sweep. The staircase converged there at every code (linearity_out, 75 s for both sweeps).
 
 - **The staircase against DC.** `make dc_check` runs the staircase and DC operating points of the core at codes 0, 1, 15, 16, 31, 32, 127, 128, 224 and 255 at the four corners (`signoff sim benches/crossings.toml dc_check --corner tt,slow,slow_hot,fast --samples 0 -j 2`, 1 min 51 s wall, 2026-12-24, on the reworked calibration path). The largest difference is 0.0016, 0.0017, 0.0017 and 0.0006 LSB at tt, slow, slow_hot and fast, each at code 1; the other nine codes agree within 5e-5 LSB. A DC point that falls back to a transient operating point fails the run, because ngspice reports success for it.
