@@ -213,6 +213,15 @@ These scratch runs used copies of the netlists with a deck that prints the same 
 - RNC at 36 um (9.3 kOhm) put the sink's ratio error at 0.29 % at tt and 0.21 % at slow_hot.
 - VCM at 0.455 VDD starved the upper clamp's tail at slow, and CMP rose 136 mV above VCM there.
 
+## Power-down (first build, not yet in the IP)
+
+The figures are from `signoff sim signoff/bietra.toml power_down` and `system` at one corner each, one thread, 2026-12-24 (Power-down and recalibration, State).
+
+- **Wake-up overshot by 38.5 LSB at tt** (17.8 at slow, 45.1 at fast) in the first build. Servo_out pulls VCAS down from VDD with its first stage at the rail while S sits at VDD, and VCAS runs about 0.1 V past its final value. Releasing VCAS a cycle after VG still gave 34.9 LSB. The fix charges the IB legs' cascode gates through a 1.2 MOhm rhigh into 1.5 pF of MIM, bypassed once the ramp is through, so the current rises slowly (at most 0.02 LSB at every corner). A MOS capacitor there leaked gate current from the IREF pin and moved the trim by one code at fast.
+- **OUT leaked 26.8 nA at fast in power-down** through M2 with only the planned pulls. Servo_out now holds S at VSS in power-down, which gives 23.4 nA against 25 nA.
+- **The logic's 8-cycle wake hold turned wake-up into a full-scale code step**, which overshoots by 1.67 LSB at tt. The code must reach the lines when PD clears.
+- **An enable source in the static-code include lost the power-down operating point at slow** (gmin and source stepping failed), so it was taken out again.
+
 ## Open
 
 - **Servo_ref crossover** is 0.78 MHz at ff_low_hot and 0.71 MHz at ss_bcs_hot, under the 0.8 MHz that one-cycle settling after a 12.5 % step asks for, because M1's gain from VG is lowest there. Raising it costs margin at slow. The trim settled at both crossings before the supply-current change (crossings record), the system bench was not rerun there since, and the block bench now settles to 0.1 % in 652 ns at ss_bcs_hot.
