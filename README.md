@@ -113,7 +113,7 @@ The figures of the cell configurations above come from the clean-clone CI run of
 
 We keep the 256-code sweep as a recorded benchmark, not a timed test. With the drawn cells and mirror merged to one instance per branch, one sweep of the nominal core took 22, 25, 23 and 24 s of one core at tt, slow, slow_hot and fast (`signoff sim signoff/bietra.toml linearity --corner NAME --samples 0`, four at once on 8 cores, 2026-12-24); unmerged, the sweep at slow took 52 s.
 
-The clean-clone CI run of e526776 took 31 min 23 s on 8 cores (217 CPU minutes), over the 30 minutes that we aim for. The spec check of `signoff run` took 25.6 min of wall time, the faults 4.4 min, and the three block configurations 1.1 min. From the times of each run folder's files, the 164 linearity sweeps took 91 min of one core (44 s the slowest), the 84 trim-search runs through the latch 57 min, the system bench 21 min, the stability bench 9 min, the comparator bench 9 min, trim_restart 6 min, linearity_out 4.5 min, the model bench 2.8 min, clamps 1.9 min and the flow 1 min. The spec check keeps all 8 cores busy, and the nulling-resistor fault reruns the stability bench one corner after another (4.3 min with 6 cores idle), so the faults set the tail.
+The clean-clone CI run of e526776 took 31 min 23 s on 8 cores (217 CPU minutes), over the 30 minutes that we aim for. A second clean-clone run, of 86f5043 (the same circuits and benches, `CI=true` and an empty HOME, quiet machine), passed again with the same figures in 33 min 19 s (234 CPU minutes): spec 27.4 min, faults 4.6 min. The spec check of `signoff run` took 25.6 min of wall time, the faults 4.4 min, and the three block configurations 1.1 min. From the times of each run folder's files, the 164 linearity sweeps took 91 min of one core (44 s the slowest), the 84 trim-search runs through the latch 57 min, the system bench 21 min, the stability bench 9 min, the comparator bench 9 min, trim_restart 6 min, linearity_out 4.5 min, the model bench 2.8 min, clamps 1.9 min and the flow 1 min. The spec check keeps all 8 cores busy, and the nulling-resistor fault reruns the stability bench one corner after another (4.3 min with 6 cores idle), so the faults set the tail.
 
 Outside CI, `make model_records` took 9 min on 7 cores for the 80 block-run samples of the model bench and 34 s for the 2,000 model samples.
 
