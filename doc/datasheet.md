@@ -181,7 +181,7 @@ DNL and INL at slow, the corner with the largest nominal INL, from the schematic
 
 ![DNL and INL at slow](datasheet_linearity.png)
 
-Full-scale shift at code 255 as OUT is swept from 0 V to VDD - 0.4 V, from the same run's steering sweeps. The fast corner loses 0.26 LSB at the top of its range, where the cascodes have the least VDS. The compliance row itself is set at slow, where the shift is 0.003 LSB.
+Full-scale shift at code 255 as OUT is swept from 0 V to VDD - 0.4 V, from the same run's steering sweeps. In the model the fast corner loses the most at the top of its range, where the cascodes have the least VDS. The compliance row itself is set at slow, by the transistor bench.
 
 ![Full scale against V(OUT)](datasheet_compliance.png)
 
